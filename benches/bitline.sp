@@ -1,5 +1,6 @@
 Khurep bitline differential at sense enable
 .include circuits/column_group.spice
+.include circuits/replica_path.spice
 
 .param tm=0
 
@@ -97,22 +98,7 @@ Cwire_wl wl vss 13f
 
 * REPLICA PATH
 * The replica wordline shares wl_en with the row and is selected by the captured read.
-Xrwl read wl_en rwl vdd vss wl_driver
-Xrwl_load rwl vdd vss row_load
-Xrwl_zero0 vdd rwl_zero0 rwl vss vdd vss bitcell_half
-Xrwl_zero1 vdd rwl_zero1 rwl vss vdd vss bitcell_half
-Xrwl_zero2 vdd rwl_zero2 rwl vss vdd vss bitcell_half
-Xrwl_zero3 vdd rwl_zero3 rwl vss vdd vss bitcell_half
-Xreplica rwl rbl seg1 seg2 seg3 tm0 tm1 pch_n vdd vss replica_column
-Xsae rbl read sae vdd vss sae_driver
-Cwire_rwl rwl vss 13f
-* rbl runs the height of the array like a bitline. Each segment's dummy cells are folded
-* beside the replica column, about 10 um of route.
-Cwire_rbl rbl vss 8f
-Cwire_seg1 seg1 vss 2f
-Cwire_seg2 seg2 vss 2f
-Cwire_seg3 seg3 vss 2f
-Cwire_sae sae vss 13f
+Xreplica_path read wl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss replica_path
 Cwire_pch_n pch_n vss 15f
 
 * OTHER BITS

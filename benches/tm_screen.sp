@@ -1,57 +1,16 @@
 Khurep TM screen on the replica path
+.include circuits/replica_path.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* REPLICA PATH
-* One replica wordline with a row's load, the replica column, the enable driver and the
-* four sense amplifiers it fires. The amplifiers see a full-swing input so that they resolve
-* at once; only their tails and precharge gates matter here.
-.subckt replica_path rd rwl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss
-Xrwl rd rwl_en rwl vdd vss wl_driver
-Xzero0 vdd zero0 rwl vss vdd vss bitcell_half
-Xzero1 vdd zero1 rwl vss vdd vss bitcell_half
-Xzero2 vdd zero2 rwl vss vdd vss bitcell_half
-Xzero3 vdd zero3 rwl vss vdd vss bitcell_half
-Xzero4 vdd zero4 rwl vss vdd vss bitcell_half
-Xzero5 vdd zero5 rwl vss vdd vss bitcell_half
-Xzero6 vdd zero6 rwl vss vdd vss bitcell_half
-Xzero7 vdd zero7 rwl vss vdd vss bitcell_half
-Xzero8 vdd zero8 rwl vss vdd vss bitcell_half
-Xzero9 vdd zero9 rwl vss vdd vss bitcell_half
-Xzero10 vdd zero10 rwl vss vdd vss bitcell_half
-Xzero11 vdd zero11 rwl vss vdd vss bitcell_half
-Xone0 vss one0 rwl vdd vdd vss bitcell_half
-Xone1 vss one1 rwl vdd vdd vss bitcell_half
-Xone2 vss one2 rwl vdd vdd vss bitcell_half
-Xone3 vss one3 rwl vdd vdd vss bitcell_half
-Xone4 vss one4 rwl vdd vdd vss bitcell_half
-Xone5 vss one5 rwl vdd vdd vss bitcell_half
-Xone6 vss one6 rwl vdd vdd vss bitcell_half
-Xone7 vss one7 rwl vdd vdd vss bitcell_half
-Xone8 vss one8 rwl vdd vdd vss bitcell_half
-Xone9 vss one9 rwl vdd vdd vss bitcell_half
-Xone10 vss one10 rwl vdd vdd vss bitcell_half
-Xone11 vss one11 rwl vdd vdd vss bitcell_half
-Xone12 vss one12 rwl vdd vdd vss bitcell_half
-Xone13 vss one13 rwl vdd vdd vss bitcell_half
-Xone14 vss one14 rwl vdd vdd vss bitcell_half
-Xone15 vss one15 rwl vdd vdd vss bitcell_half
-Xreplica rwl rbl seg1 seg2 seg3 tm0 tm1 pch_n vdd vss replica_column
-Xsae rbl rd sae vdd vss sae_driver
+* SENSE AMPLIFIERS
+* The four amplifiers that sae fires see a full-swing input so that they resolve at once.
+* Only their tails and precharge gates matter here.
 Xsense0 vdd vss sae outp0 outn0 vdd vss sense_amp
 Xsense1 vdd vss sae outp1 outn1 vdd vss sense_amp
 Xsense2 vdd vss sae outp2 outn2 vdd vss sense_amp
 Xsense3 vdd vss sae outp3 outn3 vdd vss sense_amp
-Cwire_rwl rwl vss 13f
-* rbl runs the height of the array like a bitline. Each segment's dummy cells are folded
-* beside the replica column, about 10 um of route.
-Cwire_rbl rbl vss 8f
-Cwire_seg1 seg1 vss 2f
-Cwire_seg2 seg2 vss 2f
-Cwire_seg3 seg3 vss 2f
-Cwire_sae sae vss 13f
-.ends replica_path
 
 * STIMULUS
 * code is the TM setting of the access. first_code is the setting before precharge starts and
@@ -71,8 +30,8 @@ Xbuf_pch pch_n pch_src vdd vss sg13g2_buf_4
 Xbuf_rwl_en rwl_en rwl_en_src vdd vss sg13g2_buf_1
 Cwire_pch_n pch_n vss 15f
 
-* PATH
-Xpath high rwl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss replica_path
+* REPLICA PATH
+Xreplica_path high rwl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss replica_path
 .ic v(rbl)={vdd} v(seg1)={seg_start} v(seg2)={seg_start} v(seg3)={seg_start}
 .csparam half={vdd/2}
 

@@ -1,6 +1,7 @@
 * Khurep macro top, 64 words of 4 bits
 .include array.spice
 .include column_group.spice
+.include replica_path.spice
 
 .subckt khurep CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 TM0 TM1
 + BIST_EN BIST_CE BIST_WE BIST_A0 BIST_A1 BIST_A2 BIST_A3 BIST_A4 BIST_A5
@@ -75,53 +76,12 @@ Xbit2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11
 Xbit3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 + rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pch_n d3_q wen sae Q3 VDD VSS column_group
 
-* REPLICA WORDLINE
-* The replica wordline driver is a row's own driver with a row's load, 16 pass gates
-* turned on (four replica cells and twelve halves holding zero) and 16 held off.
-Xrwl rd wl_en rwl VDD VSS wl_driver
-Xrload_zero0 VDD rload_zero0 rwl VSS VDD VSS bitcell_half
-Xrload_zero1 VDD rload_zero1 rwl VSS VDD VSS bitcell_half
-Xrload_zero2 VDD rload_zero2 rwl VSS VDD VSS bitcell_half
-Xrload_zero3 VDD rload_zero3 rwl VSS VDD VSS bitcell_half
-Xrload_zero4 VDD rload_zero4 rwl VSS VDD VSS bitcell_half
-Xrload_zero5 VDD rload_zero5 rwl VSS VDD VSS bitcell_half
-Xrload_zero6 VDD rload_zero6 rwl VSS VDD VSS bitcell_half
-Xrload_zero7 VDD rload_zero7 rwl VSS VDD VSS bitcell_half
-Xrload_zero8 VDD rload_zero8 rwl VSS VDD VSS bitcell_half
-Xrload_zero9 VDD rload_zero9 rwl VSS VDD VSS bitcell_half
-Xrload_zero10 VDD rload_zero10 rwl VSS VDD VSS bitcell_half
-Xrload_zero11 VDD rload_zero11 rwl VSS VDD VSS bitcell_half
-Xrload_one0 VSS rload_one0 rwl VDD VDD VSS bitcell_half
-Xrload_one1 VSS rload_one1 rwl VDD VDD VSS bitcell_half
-Xrload_one2 VSS rload_one2 rwl VDD VDD VSS bitcell_half
-Xrload_one3 VSS rload_one3 rwl VDD VDD VSS bitcell_half
-Xrload_one4 VSS rload_one4 rwl VDD VDD VSS bitcell_half
-Xrload_one5 VSS rload_one5 rwl VDD VDD VSS bitcell_half
-Xrload_one6 VSS rload_one6 rwl VDD VDD VSS bitcell_half
-Xrload_one7 VSS rload_one7 rwl VDD VDD VSS bitcell_half
-Xrload_one8 VSS rload_one8 rwl VDD VDD VSS bitcell_half
-Xrload_one9 VSS rload_one9 rwl VDD VDD VSS bitcell_half
-Xrload_one10 VSS rload_one10 rwl VDD VDD VSS bitcell_half
-Xrload_one11 VSS rload_one11 rwl VDD VDD VSS bitcell_half
-Xrload_one12 VSS rload_one12 rwl VDD VDD VSS bitcell_half
-Xrload_one13 VSS rload_one13 rwl VDD VDD VSS bitcell_half
-Xrload_one14 VSS rload_one14 rwl VDD VDD VSS bitcell_half
-Xrload_one15 VSS rload_one15 rwl VDD VDD VSS bitcell_half
-
-* REPLICA COLUMN AND ENABLE
-Xreplica rwl rbl seg1 seg2 seg3 tm0_q tm1_q pch_n VDD VSS replica_column
-Xsae rbl rd sae VDD VSS sae_driver
+* REPLICA PATH
+Xreplica_path rd wl_en pch_n tm0_q tm1_q rwl rbl seg1 seg2 seg3 sae VDD VSS replica_path
 
 * WIRE
-* Metal3 and Metal2 runs at about 0.2 fF/um over a 64 um by 42 um core.
-Cwire_rwl rwl VSS 13f
-* rbl runs the height of the array like a bitline. Each segment's dummy cells are folded
-* beside the replica column, about 10 um of route.
-Cwire_rbl rbl VSS 8f
-Cwire_seg1 seg1 VSS 2f
-Cwire_seg2 seg2 VSS 2f
-Cwire_seg3 seg3 VSS 2f
-Cwire_sae sae VSS 13f
+* Metal3 and Metal2 runs at about 0.2 fF/um over a 64 um by 42 um core. The replica
+* path's own wires are in its level.
 Cwire_wl_en wl_en VSS 9f
 Cwire_pch_n pch_n VSS 15f
 Cwire_clk_int clk_int VSS 12f

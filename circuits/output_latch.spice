@@ -4,13 +4,13 @@
 * SET SIDE, STATE = NAND(OUTN, STATE_B)
 Xset_n1 state state_b set_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.102p pd=1.88u ps=1.54u   ; stack of two, twice the inverter width
 Xset_n2 set_stack outn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; at the bottom, so its load does not follow the state
-Xset_p1 state outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.085p as=0.17p pd=1.34u ps=1.68u   ; drain shared with set_p2
+Xset_p1 state outn vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.17p as=0.34p pd=2.34u ps=2.68u   ; first gate of a read of 1, drain shared with set_p2
 Xset_p2 state state_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.085p as=0.17p pd=1.34u ps=1.68u   ; drain shared with set_p1
 
 * RESET SIDE, STATE_B = NAND(OUTP, STATE)
-Xreset_n1 state_b state reset_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.102p pd=1.88u ps=1.54u   ; stack of two, twice the inverter width
-Xreset_n2 reset_stack outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; at the bottom, so its load does not follow the state
-Xreset_p1 state_b outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.085p as=0.17p pd=1.34u ps=1.68u   ; drain shared with reset_p2
+Xreset_n1 state_b state reset_stack vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.204p pd=3.08u ps=2.74u   ; second gate of a read of 1, drives the Q driver
+Xreset_n2 reset_stack outp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.204p as=0.408p pd=2.74u ps=3.08u   ; at the bottom, so its load does not follow the state
+Xreset_p1 state_b outp vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.17p as=0.34p pd=2.34u ps=2.68u   ; first gate of a read of 0, drain shared with reset_p2
 Xreset_p2 state_b state vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.085p as=0.17p pd=1.34u ps=1.68u   ; drain shared with reset_p1
 
 * Q DRIVER

@@ -1,25 +1,26 @@
 * Replica column with trimmed load segments
 
-* Eight dummy cells whose pass-gate drains load one segment. Their wordline is grounded
-* and their storage node held low, as on an idle column.
+* Two dummy cells whose pass-gate drains load one segment. Their wordline is grounded
+* and their storage node held high, so a precharged segment does not leak through them in
+* standby.
 .subckt replica_load seg vdd vss
-Xdummy0 vdd dummy0 vss seg vdd vss bitcell_half
-Xdummy1 vdd dummy1 vss seg vdd vss bitcell_half
-Xdummy2 vdd dummy2 vss seg vdd vss bitcell_half
-Xdummy3 vdd dummy3 vss seg vdd vss bitcell_half
-Xdummy4 vdd dummy4 vss seg vdd vss bitcell_half
-Xdummy5 vdd dummy5 vss seg vdd vss bitcell_half
-Xdummy6 vdd dummy6 vss seg vdd vss bitcell_half
-Xdummy7 vdd dummy7 vss seg vdd vss bitcell_half
+Xdummy0 vss dummy0 vss seg vdd vss bitcell_half
+Xdummy1 vss dummy1 vss seg vdd vss bitcell_half
 .ends replica_load
 
 .subckt replica_column rwl rbl seg1 seg2 seg3 tm0 tm1 pch_n vdd vss
 
 * ACTIVE CELLS
+* Eight cells halve the time taken by the fixed load of rbl (route, idle drains, enable
+* driver input).
 Xactive0 vdd active0 rwl rbl vdd vss bitcell_half
 Xactive1 vdd active1 rwl rbl vdd vss bitcell_half
 Xactive2 vdd active2 rwl rbl vdd vss bitcell_half
 Xactive3 vdd active3 rwl rbl vdd vss bitcell_half
+Xactive4 vdd active4 rwl rbl vdd vss bitcell_half
+Xactive5 vdd active5 rwl rbl vdd vss bitcell_half
+Xactive6 vdd active6 rwl rbl vdd vss bitcell_half
+Xactive7 vdd active7 rwl rbl vdd vss bitcell_half
 
 * IDLE CELLS
 Xidle0 vdd idle0 vss rbl vdd vss bitcell_half
@@ -30,19 +31,17 @@ Xidle4 vdd idle4 vss rbl vdd vss bitcell_half
 Xidle5 vdd idle5 vss rbl vdd vss bitcell_half
 Xidle6 vdd idle6 vss rbl vdd vss bitcell_half
 Xidle7 vdd idle7 vss rbl vdd vss bitcell_half
-Xidle8 vdd idle8 vss rbl vdd vss bitcell_half
-Xidle9 vdd idle9 vss rbl vdd vss bitcell_half
-Xidle10 vdd idle10 vss rbl vdd vss bitcell_half
-Xidle11 vdd idle11 vss rbl vdd vss bitcell_half
 
 * SEGMENT LOADS
-* The far segments are larger because they discharge through more switches and lag rbl,
-* so each TM step advances the enable by about the same time.
+* A step is the segment's charge over eight cell currents. Most of that charge is the
+* drawn route (about 0.5 fF for each dummy half on top of the fold), so the dummies only
+* trim it, two at a time. One load on seg1 already gives about 210 ps at slow. The far
+* segments are larger because they discharge through more switches and lag rbl.
 Xload1_0 seg1 vdd vss replica_load
-Xload1_1 seg1 vdd vss replica_load
 Xload2_0 seg2 vdd vss replica_load
 Xload2_1 seg2 vdd vss replica_load
 Xload2_2 seg2 vdd vss replica_load
+Xload2_3 seg2 vdd vss replica_load
 Xload3_0 seg3 vdd vss replica_load
 Xload3_1 seg3 vdd vss replica_load
 Xload3_2 seg3 vdd vss replica_load
@@ -50,13 +49,17 @@ Xload3_3 seg3 vdd vss replica_load
 Xload3_4 seg3 vdd vss replica_load
 Xload3_5 seg3 vdd vss replica_load
 Xload3_6 seg3 vdd vss replica_load
+Xload3_7 seg3 vdd vss replica_load
+Xload3_8 seg3 vdd vss replica_load
+Xload3_9 seg3 vdd vss replica_load
+Xload3_10 seg3 vdd vss replica_load
 
 * PRECHARGE
 * Every segment has its own device, so a segment that was cut returns at vdd.
-Xpch_rbl rbl pch_n vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u     ; restores its own 8 fF well within a precharge phase
+Xpch_rbl rbl pch_n vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u     ; restores rbl well within a precharge phase
 Xpch_seg1 seg1 pch_n vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; same as rbl
 Xpch_seg2 seg2 pch_n vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; same as rbl
-Xpch_seg3 seg3 pch_n vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; same as rbl
+Xpch_seg3 seg3 pch_n vdd vdd sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; restores seg3 from ground within 2.4 ns at slow
 
 * TM DECODE
 * n = 2*tm1 + tm0 segments are cut from the far end: on_a = not(tm1 and tm0),
@@ -77,12 +80,12 @@ Xic_n off_c on_c vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p p
 Xic_p off_c on_c vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static, minimum
 
 * SWITCHES
-* The first switch is the smallest. Its resistance lets seg1 trail rbl a little, which
-* keeps the step that cuts seg1 (the largest) under 250 ps at slow.
-Xswa_n rbl on_a seg1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; rbl to seg1, carries the low end
-Xswa_p rbl off_a seg1 vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; rbl to seg1, carries the high end
-Xswb_n seg1 on_b seg2 vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u   ; seg1 to seg2, low end
-Xswb_p seg1 tm1 seg2 vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u    ; seg1 to seg2, high end
-Xswc_n seg2 on_c seg3 vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u   ; seg2 to seg3, low end
-Xswc_p seg2 off_c seg3 vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; seg2 to seg3, high end
+* The switches are wide because rbl falls fast. A segment behind a narrower switch lags
+* rbl, and its step comes out short at fast.
+Xswa_n rbl on_a seg1 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    ; rbl to seg1, carries the low end
+Xswa_p rbl off_a seg1 vdd sg13_lv_pmos w=1.50u l=0.13u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u   ; rbl to seg1, carries the high end
+Xswb_n seg1 on_b seg2 vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u   ; seg1 to seg2, low end
+Xswb_p seg1 tm1 seg2 vdd sg13_lv_pmos w=2.50u l=0.13u ng=1 as=0.850p ad=0.850p ps=5.68u pd=5.68u    ; seg1 to seg2, high end
+Xswc_n seg2 on_c seg3 vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u   ; seg2 to seg3, low end
+Xswc_p seg2 off_c seg3 vdd sg13_lv_pmos w=2.50u l=0.13u ng=1 as=0.850p ad=0.850p ps=5.68u pd=5.68u  ; seg2 to seg3, high end
 .ends replica_column

@@ -19,17 +19,19 @@ Xrd_p rd rdn vdd vdd sg13_lv_pmos w=1.60u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.
 
 * DECODE TRACKING DELAY
 * Long channels make this chain follow the flip-flop and decoder delay, which it must
-* exceed at every corner so that no row other than the addressed one sees a glitch.
-Xd1_n d1 clk_int vss vss sg13_lv_nmos w=0.30u l=0.40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; slow stage
-Xd1_p d1 clk_int vdd vdd sg13_lv_pmos w=0.60u l=0.40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; slow stage
-Xd2_n d2 d1 vss vss sg13_lv_nmos w=0.30u l=0.40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
-Xd2_p d2 d1 vdd vdd sg13_lv_pmos w=0.60u l=0.40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
-Xd3_n d3 d2 vss vss sg13_lv_nmos w=0.30u l=0.40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
-Xd3_p d3 d2 vdd vdd sg13_lv_pmos w=0.60u l=0.40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
-Xd4_n d4 d3 vss vss sg13_lv_nmos w=0.30u l=0.40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
-Xd4_p d4 d3 vdd vdd sg13_lv_pmos w=0.60u l=0.40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
-Xd5_n d5 d4 vss vss sg13_lv_nmos w=0.30u l=0.40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
-Xd5_p d5 d4 vdd vdd sg13_lv_pmos w=0.60u l=0.40u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
+* exceed at every corner so that no row other than the addressed one sees a glitch. With
+* 0.35 um channels wl_en rises 0.18 ns after the row select at fast and 0.22 ns at sf, the
+* closest corners, and 0.38 ns after it at slow.
+Xd1_n d1 clk_int vss vss sg13_lv_nmos w=0.30u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; slow stage
+Xd1_p d1 clk_int vdd vdd sg13_lv_pmos w=0.60u l=0.35u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; slow stage
+Xd2_n d2 d1 vss vss sg13_lv_nmos w=0.30u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
+Xd2_p d2 d1 vdd vdd sg13_lv_pmos w=0.60u l=0.35u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
+Xd3_n d3 d2 vss vss sg13_lv_nmos w=0.30u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
+Xd3_p d3 d2 vdd vdd sg13_lv_pmos w=0.60u l=0.35u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
+Xd4_n d4 d3 vss vss sg13_lv_nmos w=0.30u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
+Xd4_p d4 d3 vdd vdd sg13_lv_pmos w=0.60u l=0.35u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
+Xd5_n d5 d4 vss vss sg13_lv_nmos w=0.30u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u         ; slow stage
+Xd5_p d5 d4 vdd vdd sg13_lv_pmos w=0.60u l=0.35u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         ; slow stage
 Xd6_n clk_d d5 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; sharp edge into the enable gate
 Xd6_p clk_d d5 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u      ; sharp edge into the enable gate
 
@@ -47,16 +49,16 @@ Xds_p2 done_n done xds vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.132p ad=0.204p
 
 * WORDLINE ENABLE
 * The clock itself sits in the gate so that a write wordline ends at CLK fall.
-Xen_n1 enn clk_int xe1 vss sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.340p ad=0.170p ps=2.68u pd=1.34u  ; four in series
-Xen_n2 xe1 clk_d xe2 vss sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.170p ad=0.170p ps=1.34u pd=1.34u    ; four in series
-Xen_n3 xe2 ce xe3 vss sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.170p ad=0.170p ps=1.34u pd=1.34u       ; four in series
-Xen_n4 xe3 done_n vss vss sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.170p ad=0.340p ps=1.34u pd=2.68u   ; four in series
+Xen_n1 enn clk_d xe1 vss sg13_lv_nmos w=3.00u l=0.13u ng=2 as=0.510p ad=0.255p ps=3.68u pd=1.84u  ; four in series, latest input at the output
+Xen_n2 xe1 clk_int xe2 vss sg13_lv_nmos w=3.00u l=0.13u ng=2 as=0.255p ad=0.255p ps=1.84u pd=1.84u  ; four in series
+Xen_n3 xe2 ce xe3 vss sg13_lv_nmos w=3.00u l=0.13u ng=2 as=0.255p ad=0.255p ps=1.84u pd=1.84u       ; four in series
+Xen_n4 xe3 done_n vss vss sg13_lv_nmos w=3.00u l=0.13u ng=2 as=0.255p ad=0.510p ps=1.84u pd=3.68u   ; four in series
 Xen_p1 enn clk_int vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.204p ps=3.08u pd=1.54u  ; parallel pull-ups
 Xen_p2 enn clk_d vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.204p ps=3.08u pd=1.54u    ; parallel pull-ups
 Xen_p3 enn ce vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.204p ps=3.08u pd=1.54u       ; parallel pull-ups
 Xen_p4 enn done_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.204p ps=3.08u pd=1.54u   ; parallel pull-ups
-Xwe_n wl_en enn vss vss sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.340p ad=0.170p ps=2.68u pd=1.34u     ; 17 wordline drivers and 9 fF of wire
-Xwe_p wl_en enn vdd vdd sg13_lv_pmos w=4.00u l=0.13u ng=2 as=0.680p ad=0.340p ps=4.68u pd=2.34u     ; balanced edges
+Xwe_n wl_en enn vss vss sg13_lv_nmos w=3.00u l=0.13u ng=2 as=0.510p ad=0.255p ps=3.68u pd=1.84u     ; 17 wordline drivers and 9 fF of wire
+Xwe_p wl_en enn vdd vdd sg13_lv_pmos w=6.00u l=0.13u ng=2 as=1.020p ad=0.510p ps=6.68u pd=3.34u     ; balanced edges
 
 * COLUMN ENABLES
 Xrn_a renn wl_en xre vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.132p ad=0.204p ps=1.04u pd=1.88u    ; two in series
