@@ -20,7 +20,7 @@ endef
 
 AT := $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: bench help deps generate typ snm screen layout extract bist datasheet test signoff clean
+.PHONY: bench help deps generate typ snm screen crossings draw layout extract bist datasheet test signoff clean
 
 help:
 	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | bench BENCH=march_row CORNER=slow | test | signoff | bist | layout | extract | datasheet"
@@ -28,14 +28,17 @@ help:
 # DEPENDENCIES
 deps:
 	$(call need,$(PYTHON))
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # GENERATED NETLISTS
 generate:
 	$(PYTHON) scripts/gen_array.py circuits/array.spice
+	$(PYTHON) scripts/gen_macro.py --bench common benches/macro_common.spice
 	$(PYTHON) scripts/gen_macro.py benches/macro.sp
+	$(PYTHON) scripts/gen_macro.py --bench clock_high benches/clock_high.sp
 	$(PYTHON) scripts/gen_standby.py benches/standby.sp
 	$(PYTHON) scripts/gen_march_row.py benches/march_row.sp
+	$(PYTHON) scripts/gen_march_row.py --bench march_row_late benches/march_row_late.sp
 
 # DESIGN RUNS
 typ: deps
@@ -62,7 +65,7 @@ screen: deps
 
 # ONE BENCH AT ONE CORNER, for the runs outside CI that the README records
 # (march_row and standby at the corners where no row of the specification runs them).
-BENCHES := macro bitline snm sa_offset tm_screen standby march_row clock_high
+BENCHES := macro bitline snm sa_offset tm_screen standby march_row march_row_late clock_high
 bench: deps
 	$(call need,signoff)
 	$(call need,ngspice)
@@ -71,13 +74,63 @@ bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
 	@echo "run folder: $(BUILD)/signoff/khurep.sim.$(BENCH)/spec/$(BENCH)"
 
+# CROSSINGS
+# The shortest bench of each block once at the corners that the ranges allow and that CI
+# leaves out: slow and cold, fast and hot at the low supply, fast and hot at the high supply.
+# The figures of each run stand in its spec/table.md, and the README records them.
+CROSSING_BENCHES := bitline tm_screen sa_offset snm
+crossings: deps
+	$(call need,signoff)
+	$(call need,ngspice)
+	signoff sim -j 3 --out $(BUILD)/crossings/slow_cold $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=-40
+	signoff sim -j 3 --out $(BUILD)/crossings/fast_hot_low $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --at temp=105
+	signoff sim -j 3 --out $(BUILD)/crossings/fast_hot_high $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=1.32 --at temp=105
+	@for run in slow_cold fast_hot_low fast_hot_high; do echo "== $$run"; cat $(BUILD)/crossings/$$run/spec/table.md; done
+
+# DRAWN CORE
+# The kit's KLayout LVS reads MOS devices only as M cards, so its netlist is the schematic with
+# each sg13_lv device card renamed from X to M, and bitcell_half appended for the replica column.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
+CORE_CELLS := sense_amp sae_driver replica_column
+
+# The sign-off runs simulate the extracted cells, so the test target draws them first.
+draw:
+	$(call need,klayout)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_core.py
+
+layout: deps draw
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot_core.py
+	@mkdir -p $(BUILD)/lvs
+	@status=0; for cell in $(CORE_CELLS); do \
+	  files=circuits/$$cell.spice; \
+	  if [ $$cell = replica_column ]; then files="$$files circuits/bitcell_half.spice"; fi; \
+	  cat $$files | sed -E 's/;.*$$//; s/^X([^ ]+( [^ ]+){4} sg13_lv_[np]mos )/M\1/' > $(BUILD)/lvs/$$cell.cdl; \
+	  rm -rf $(BUILD)/lvs/$$cell; \
+	  $(PYTHON) $(KIT_LVS) --layout=$(BUILD)/layout/$$cell.gds --netlist=$(BUILD)/lvs/$$cell.cdl \
+	    --topcell=$$cell --run_dir=$(BUILD)/lvs/$$cell --run_mode=deep > $(BUILD)/lvs/$$cell.log 2>&1; \
+	  if grep -q "Comparison mode: PASS" $(BUILD)/lvs/$$cell.log; then \
+	    echo "KLayout LVS $$cell: netlists match"; \
+	  else \
+	    echo "KLayout LVS $$cell: MISMATCH, see $(BUILD)/lvs/$$cell.log and $(BUILD)/lvs/$$cell/$$cell.lvsdb" >&2; status=1; \
+	  fi; \
+	done; \
+	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(CORE_CELLS),$(BUILD)/layout/$(cell).gds) || status=1; \
+	exit $$status
+
+extract:
+	$(call need,signoff)
+	@for cell in $(CORE_CELLS); do test -f $(BUILD)/layout/$$cell.gds || { echo "make extract: $(BUILD)/layout/$$cell.gds is missing; run make layout" >&2; exit 1; }; done
+	signoff extract signoff/core.toml
+	@echo "extracted netlists: $(foreach cell,$(CORE_CELLS),$(BUILD)/extracted/$(cell).spice)"
+
 # NOT BUILT YET
-layout extract datasheet bist:
+datasheet bist:
 	@echo "make $@: this part of Khurep is not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
 # TESTS AND SIGN-OFF
-test: deps
+test: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call need,iverilog)
