@@ -1,5 +1,5 @@
 // March C- controller that drives the Khurep BIST pins from the falling edge of CLK.
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module march_cminus #(
     parameter int ADDRESS_BITS = 6,

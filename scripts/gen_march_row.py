@@ -1,18 +1,15 @@
 #!/usr/bin/env python3
-"""Type out the march_row deck: the whole macro run through its BIST pins by the March C- controller in d_cosim."""
+"""Type out a march_row deck: the whole macro run through its BIST pins by the March C- controller in d_cosim."""
 
 import argparse
 import pathlib
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from khurep import pattern  # noqa: E402
-import gen_macro  # noqa: E402
+import gen_macro
 
 FIRST_ADDRESS = 0
 LAST_ADDRESS = 3
 OPERATIONS_PER_WORD = 10
-DELAYS_PS = (0, 200)
+BENCHES = {"march_row": 0, "march_row_late": 200}  # bench name and its bridge delay in ps
 RESET_CYCLES = 3
 SPARE_CYCLES = 2
 SETTLE_NS = 2.0
@@ -21,23 +18,18 @@ RTL = "$ROOT/rtl/march_cminus.sv"
 FUNCTION_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(6)] + [f"d{bit}" for bit in range(4)] + ["tm0", "tm1"]
 BIST_PINS = ["bist_ce", "bist_we"] + [f"bist_a{bit}" for bit in range(6)] + [f"bist_d{bit}" for bit in range(4)]
 COUNT_BITS = 8
+STATUS = ["done"] + [f"fail{bit}" for bit in range(COUNT_BITS)]
 
 
 def schedule():
-    """Per pass: reset release, the time done and the count are read, and the cycle that ends the pass."""
+    """Reset release, the time done and the count are read, and the end of the run, in ns."""
     operations = OPERATIONS_PER_WORD * (LAST_ADDRESS - FIRST_ADDRESS + 1)
     length = RESET_CYCLES + 1 + operations + SPARE_CYCLES + 1
-    rises, falls = gen_macro.timeline(length * len(DELAYS_PS) + 1)
-    passes, start = [], 0
-    for delay in DELAYS_PS:
-        # The controller leaves IDLE at the first falling edge after reset, launches one
-        # operation per falling edge and raises done one falling edge after the last.
-        release = rises[start + RESET_CYCLES] + SETTLE_NS
-        finished = start + RESET_CYCLES + 1 + operations
-        passes.append({"delay": delay, "start": falls[start - 1] if start else 0.0, "release": release,
-                       "read": rises[finished + SPARE_CYCLES]})
-        start = finished + SPARE_CYCLES + 1
-    return passes, falls[start - 1]
+    rises, falls = gen_macro.timeline(length + 1)
+    # The controller leaves IDLE at the first falling edge after reset, launches one
+    # operation per falling edge and raises done one falling edge after the last.
+    finished = RESET_CYCLES + 1 + operations
+    return rises[RESET_CYCLES] + SETTLE_NS, rises[finished + SPARE_CYCLES], falls[length - 1]
 
 
 def steps(times_levels):
@@ -48,13 +40,7 @@ def steps(times_levels):
     return gen_macro.join_points(words)
 
 
-def netlist(passes):
-    reset = []
-    for index, one in enumerate(passes):
-        if index:
-            reset.append((one["start"], False))
-        reset.append((one["release"], True))
-    late = [(one["start"] + SETTLE_NS, True) for one in passes[1:]]
+def netlist(delay_ps, release_ns):
     controller_in = ["clk_dig", "rst_n_dig", "rst_n_dig"] + [f"q{bit}_dig" for bit in reversed(range(4))]
     controller_out = ([f"{pin}_dig" for pin in BIST_PINS[:2]]
                       + [f"bist_a{bit}_dig" for bit in reversed(range(6))]
@@ -83,60 +69,33 @@ def netlist(passes):
         "* MACRO",
         "Xdut clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 tm0 tm1 bist_en",
         "+ " + " ".join(BIST_PINS) + " vdd 0 khurep",
+        f".include {gen_macro.COMMON}",
         "",
-        "* OUTPUT LOADS",
-    ]
-    for bit in range(4):
-        lines.append(f"Xload_q{bit} load_q{bit} load_qn{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
-        lines.append(f"Cload_q{bit} q{bit} 0 10f")
-    lines += [
-        "",
-        "* RESET AND BRIDGE DELAY SELECT",
-        "* Icarus cannot start a second simulation in one ngspice process, so one transient runs",
-        "* the March once per bridge delay. Each input has an early and a late bridge, and late",
-        "* switches banks while the controller is held in reset between the passes.",
-        f"Vrst_n rst_n_src 0 pwl({steps(reset)})",
-        f"Vlate late_src 0 pwl({steps(late)})",
+        "* RESET",
+        f"Vrst_n rst_n_src 0 pwl({steps([(release_ns, True)])})",
         ".model bridge_level adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
-        "Acontrol [rst_n_src late_src] [rst_n_dig late] bridge_level",
-        ".model select_and d_and rise_delay=1e-12 fall_delay=1e-12 input_load=0",
-        ".model select_or d_or rise_delay=1e-12 fall_delay=1e-12 input_load=0",
-        ".model select_not d_inverter rise_delay=1e-12 fall_delay=1e-12 input_load=0",
-        "Aearly late early select_not",
+        "Arst [rst_n_src] [rst_n_dig] bridge_level",
         "",
         "* CONTROLLER INPUTS",
         "* CLK has one threshold, so that no unknown state makes a second edge. Q has a band",
         "* between 30% and 70%, so that a level in between reaches the compare as unknown.",
-    ]
-    lines += [
-        "* A CLK bridge with a 200 ps delay made ngspice step back behind the controller's",
-        "* time in the late pass, so the late controller clock is instead a copy of CLK's",
-        "* source shifted by the delay, through its own buffer, bridged without delay.",
         ".model bridge_clk adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
     ]
-    for index, delay in enumerate(DELAYS_PS):
-        bank = "early" if index == 0 else "late"
-        seconds = f"{delay}p" if delay else "1e-12"
-        if delay:
-            lines += [
-                gen_macro.clock_pulse(f"Vclk_{bank}", f"clk_{bank}_src", delay / 1000),
-                f"Xbuf_clk_{bank} clk_{bank}_an clk_{bank}_src vbench 0 sg13g2_buf_4",
-                f"Aclk_{bank} [clk_{bank}_an] [clk_{bank}] bridge_clk",
-            ]
-        else:
-            lines.append(f"Aclk_{bank} [clk] [clk_{bank}] bridge_clk")
+    if delay_ps:
         lines += [
-            f".model bridge_q_{bank} adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} "
-            f"rise_delay={seconds} fall_delay={seconds}",
-            f"Aq_{bank} [q0 q1 q2 q3] [q0_{bank} q1_{bank} q2_{bank} q3_{bank}] bridge_q_{bank}",
+            f"* A CLK bridge with a {delay_ps} ps delay made ngspice step back behind the controller's time,",
+            "* so the controller clock is a copy of CLK's source shifted by the delay, through its own",
+            "* buffer, bridged without delay.",
+            gen_macro.clock_pulse("Vclk_late", "clk_late_src", delay_ps / 1000),
+            "Xbuf_clk_late clk_late clk_late_src vbench 0 sg13g2_buf_4",
+            "Aclk [clk_late] [clk_dig] bridge_clk",
         ]
-    for name in ["clk"] + [f"q{bit}" for bit in range(4)]:
-        lines += [
-            f"Apick_{name}_early [{name}_early early] {name}_pick_early select_and",
-            f"Apick_{name}_late [{name}_late late] {name}_pick_late select_and",
-            f"Apick_{name} [{name}_pick_early {name}_pick_late] {name}_dig select_or",
-        ]
+    else:
+        lines.append("Aclk [clk] [clk_dig] bridge_clk")
+    seconds = f"{delay_ps}p" if delay_ps else "1e-12"
     lines += [
+        f".model bridge_q adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay={seconds} fall_delay={seconds}",
+        "Aq [q0 q1 q2 q3] [q0_dig q1_dig q2_dig q3_dig] bridge_q",
         "",
         "* MARCH C- CONTROLLER",
         "* Ports in the order of the module, vectors most significant bit first.",
@@ -150,18 +109,18 @@ def netlist(passes):
         f"+ [{' '.join(f'{pin}_src' for pin in BIST_PINS)}] bridge_out",
     ]
     lines += [f"Xbuf_{pin} {pin} {pin}_src vbench 0 sg13g2_buf_1" for pin in BIST_PINS]
-    status = ["done"] + [f"fail{bit}" for bit in range(COUNT_BITS)]
     lines += [
-        f"Astatus [{' '.join(f'{name}_dig' for name in status)}]",
-        f"+ [{' '.join(status)}] bridge_out",
+        f"Astatus [{' '.join(f'{name}_dig' for name in STATUS)}]",
+        f"+ [{' '.join(STATUS)}] bridge_out",
     ]
-    return lines + ["", "* CELL CONTENTS"] + gen_macro.initial_cells()
+    return lines
 
 
-def control(passes, stop_ns):
+def control(delay_ps, read_ns, stop_ns):
     parameters = " ".join(f"-Pmarch_cminus.{name}={value}" for name, value in
                           (("FIRST_ADDRESS", FIRST_ADDRESS), ("LAST_ADDRESS", LAST_ADDRESS)))
-    status = ["done"] + [f"fail{bit}" for bit in range(COUNT_BITS)]
+    total = " + ".join(f"{1 << bit} * (fail{bit}_read gt vhalf)" for bit in range(COUNT_BITS))
+    late = " v(clk_late)" if delay_ps else ""
     lines = [
         "",
         ".control",
@@ -174,63 +133,60 @@ def control(passes, stop_ns):
         f"shell rm -f {VVP}",
         f"shell iverilog -g2012 {parameters} -o {VVP} {RTL} || echo Error: iverilog could not build {VVP}",
         "",
-        "save v(clk) v(clk_late_an) v(q0) v(q1) v(q2) v(q3) v(bist_ce) " + " ".join(f"v({name})" for name in status),
+        f"save v(clk){late} v(q0) v(q1) v(q2) v(q3) v(bist_ce) " + " ".join(f"v({name})" for name in STATUS),
+        "",
+        "* TOLERANCE",
+        "* The controller compares Q at the CLK fall after each read, 5 ns after the capturing edge, so this",
+        "* deck runs trapezoidal at the default tolerance, about 2.3 times faster than the project's",
+        "* options. The macro bench keeps those, since its access time needs the finer steps.",
+        "option method=trap reltol=1e-3",
         f"tran 100p {gen_macro.ns(stop_ns)} 0 500p",
         "wrdata march_row.txt v(clk) v(bist_ce) v(q0) v(q1) v(q2) v(q3) v(done)",
+        "",
+        "* COUNT",
+        "* A measure that fails keeps the value before it, so every one starts at 0.",
     ]
-    for one in passes:
-        tag = f"{one['delay']}ps"
-        lines.append("")
-        lines.append(f"* COUNT, {one['delay']} PS BRIDGES")
-        # A measure that fails keeps the value before it, so every one starts at 0.
-        lines += [f"let {name}_{tag} = 0" for name in status]
-        lines += [f"meas tran {name}_{tag} find v({name}) at={gen_macro.ns(one['read'])}" for name in status]
-        total = " + ".join(f"{1 << bit} * (fail{bit}_{tag} gt vhalf)" for bit in range(COUNT_BITS))
-        lines += [
-            f"if done_{tag} gt vhalf",
-            f"  let fails_{tag} = {total}",
-            f'  echo "fails_{tag} = $&fails_{tag}"',
-            "else",
-            f'  echo "March C- with {one["delay"]} ps bridges did not finish"',
-            "end",
-        ]
-    for delay in DELAYS_PS[1:]:
+    lines += [f"let {name}_read = 0" for name in STATUS]
+    lines += [f"meas tran {name}_read find v({name}) at={gen_macro.ns(read_ns)}" for name in STATUS]
+    lines += [
+        "if done_read gt vhalf",
+        f"  let fails = {total}",
+        "  * The shim of d_cosim logs a time reversal when ngspice steps back behind an event that",
+        "  * the controller has taken, so fails is printed only from a run whose log has none, and",
+        "  * a missing log prints nothing. ngspice expands every $ and closes up the spaces around =,",
+        "  * so the shell lines use backquotes and -eq.",
+        "  shell 'echo \"reversals = `grep -c time.reversal run.log`\"'",
+        "  shell 'test \"`grep -c time.reversal run.log`\" -eq 0 &&' echo \"fails = $&fails\"",
+        "else",
+        f'  echo "March C- with {delay_ps} ps bridges did not finish"',
+        "end",
+    ]
+    if delay_ps:
         lines += [
             "",
-            f"* SKEW OF THE {delay} PS CLOCK COPY BEHIND CLK, AT THE FIRST FALL",
+            f"* SKEW OF THE {delay_ps} PS CLOCK COPY BEHIND CLK, AT THE FIRST FALL",
             "meas tran clk_fall when v(clk)=vhalf fall=1",
-            "meas tran late_fall when v(clk_late_an)=vhalf fall=1",
+            "meas tran late_fall when v(clk_late)=vhalf fall=1",
             "let late_skew_ps = (late_fall - clk_fall) * 1e12",
             'echo "late_skew_ps = $&late_skew_ps"',
         ]
-    tags = [f"{one['delay']}ps" for one in passes]
-    lines += ["", "* BOTH PASSES"]
-    lines += [f"{'  ' * depth}if done_{tag} gt vhalf" for depth, tag in enumerate(tags)]
-    lines += [
-        f"{'  ' * len(tags)}let fails = {' + '.join(f'fails_{tag}' for tag in tags)}",
-        f"{'  ' * len(tags)}echo \"fails = $&fails\"",
-    ]
-    lines += [f"{'  ' * depth}end" for depth in reversed(range(len(tags)))]
-    lines += [
-        ".endc",
-        ".end",
-        "",
-    ]
-    return lines
+    return lines + [".endc", ".end", ""]
 
 
-def deck():
-    passes, stop_ns = schedule()
-    lines = ["Khurep March C- on one row through the BIST pins, bridge delays 0 and 200 ps",
+def deck(bench):
+    delay_ps = BENCHES[bench]
+    release_ns, read_ns, stop_ns = schedule()
+    lines = [f"Khurep March C- on one row through the BIST pins, {delay_ps} ps bridges",
              "* generated by scripts/gen_march_row.py; do not edit"]
-    return "\n".join(lines + netlist(passes) + control(passes, stop_ns))
+    return "\n".join(lines + netlist(delay_ps, release_ns) + control(delay_ps, read_ns, stop_ns))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="march_row")
     parser.add_argument("output", type=pathlib.Path)
     args = parser.parse_args()
-    args.output.write_text(deck())
+    args.output.write_text(deck(args.bench))
 
 
 if __name__ == "__main__":
