@@ -83,3 +83,170 @@ of the same deck to 130 ns with the controller compiled at a 10 ps precision
 met none (seven with 1 ps), and the controller started its March as before.
 That change is not in this commit, and march_row at slow, sf and fs stands on
 the pending list until it is made and run again.
+
+Default tolerance stopped at the enable trip, not at the named node
+-------------------------------------------------------------------
+
+The tolerance trials ran the macro deck of ``signoff sim`` at typical,
+standalone, on the first 205 ns of the pattern (11 writes and 4 reads), with
+the circuits of commit 921ccba. With Gear at the default ``reltol`` the run
+stopped at 156.785 ns with "timestep too small", trouble with node
+``xbuf_clk.net1``, the inner node of the bench's kit CLK buffer. The same
+run without KLU stopped at the same time on the same node, so the solver is
+not the cause. A run that saved every node showed where the step collapsed:
+the last accepted step was the 200 ps cap, it ended with RBL at 0.67 V
+falling 0.17 V per step, and the output of the SAE trip inverter had jumped
+from 0 to 0.14 V within that step. The step that followed could not be
+brought under the truncation limit. ngspice names the first node in its list
+that has not converged, and the buffer node sits early in that list, so the
+named node says nothing about the cause. The WE and CE mux outputs named in
+the earlier stops are early in the list for the same reason.
+
+The cause is a long step taken on the slow RBL ramp just before the trip
+inverter switches. Nothing in the circuit is wrong there: the inverter is
+meant to see that ramp. With the 200 ps cap, trapezoidal integration took
+the same event without a stop at every tolerance tried (with a 1 ns cap it
+stopped there too), so the whole-macro decks changed their integration
+method and kept their circuit and their cap.
+
+Tolerance against the access time
+---------------------------------
+
+The same 205 ns window, each run alone in ngspice, with user times from
+``/usr/bin/time`` on a machine that other simulations also loaded, and the
+Q crossings of VDD/2 compared with the run at our previous options:
+
+=========================  ============  =====================
+Options                    User time     Q crossings moved by
+=========================  ============  =====================
+Gear, 1e-4, 200 ps cap     384 s         reference
+Gear, 1e-4, 1 ns cap       414 s         -1 to 1 ps
+Gear, 3e-4, 200 ps cap     334 s         5 to 10 ps
+Trap, 1e-4, 200 ps cap     358 s         -3 to -2 ps
+Trap, 2e-4, 1 ns cap       276 s         -1 to 4 ps
+Trap, 3e-4, 200 ps cap     262 s         3 to 7 ps
+Trap, 1e-3, 200 ps cap     231 s         51 to 94 ps
+Trap, 1e-3, 1 ns cap       stopped at 156.757 ns
+=========================  ============  =====================
+
+At the default tolerance the steps across a Q edge grew to 120 to 160 ps,
+while the edge itself takes about 90 ps, so the access time of the whole
+pattern came out 4 to 6% long at every corner (2.35 ns against 2.26 ns at
+typical, 3.93 ns against 3.74 ns at slow), although the pattern read back
+with no error at all five corners. The cap of the step costs little: the
+runs at a 1 ns cap were not faster, because the steps near the edges set the
+count. Trapezoidal integration at ``reltol=3e-4`` keeps the crossings within
+7 ps (0.3% of the access time) at about 1.5 times the speed of our previous
+options.
+
+Where the read time goes at slow
+--------------------------------
+
+A short deck of the whole macro at slow (ss, 1.08 V, 105 C, standalone
+ngspice with the corner lines of ``signoff sim``) runs two idle cycles, a write
+of 0xF to address 63, a write of 0 to address 0 and a read of address 63, with
+every other cell at 0. Times are from the CLK pin crossing VDD/2.
+
+=======================================  ========  ========
+Stage                                    Before    After
+=======================================  ========  ========
+CLK pin to clk_int                       0.170 ns  0.172 ns
+Decode tracking delay (clk_int to clk_d) 0.844 ns  0.732 ns
+Enable gate (clk_d to wl_en)             0.249 ns  0.199 ns
+wl_en to wordline at VDD/2               0.219 ns  0.204 ns
+Replica wordline to RBL at VDD/2         1.423 ns  1.172 ns
+RBL to SAE                               0.294 ns  0.287 ns
+Sense amplifier (SAE to outn)            0.178 ns  0.178 ns
+Output latch and Q driver                0.366 ns  0.266 ns
+Read of 1                                3.751 ns  3.216 ns
+Read of 0                                3.709 ns  3.204 ns
+=======================================  ========  ========
+
+The replica discharge was the largest share, so the replica column went to
+eight active cells with every segment doubled, which halves the time taken
+by the fixed load of RBL and keeps each TM step. The decode tracking chain
+went from 0.40 um to 0.35 um channels, which still leaves wl_en 0.18 ns
+(fast) to 0.38 ns (slow) after the row select. The enable gate now has clk_d
+at the output of its stack, and the first gates of the output latch were
+widened. The whole pattern at slow then read 3.21 ns with no error
+(``signoff sim ... macro --corner slow``, schematic, 2026-12-24).
+
+Trials on the way:
+
+- Doubled segments with the old switch widths let the segments lag the
+  faster RBL, and the fast step fell to 60.3 ps. Switches three times wider
+  took the slow step to 247 ps. At 2.5 times the steps are 71.1 ps at fast
+  and 223.2 ps at slow.
+- A larger SAE driver gained 10 ps at slow, because the slow RBL ramp
+  through the trip inverter sets its delay, and a feedback p-device made it
+  slower. The driver was left as it was.
+- Widening only the read-of-1 path of the output latch made a read of 0 the
+  slowest (3.310 ns against 3.213 ns). reset_p1 was widened as well.
+- A 0.30 um tracking chain left only 0.15 ns between the row select and
+  wl_en at sf, so 0.35 um was chosen.
+- 192 dummy halves with their storage node low took the replica column's
+  leakage at fast, 1.32 V and 105 C from 1.38 uA to 2.56 uA. Their input now
+  sits on vss, so the node is high and the precharged segment does not leak
+  through the pass gate: 1.76 uA, with the steps moved by under 1 ps at slow
+  and fast.
+
+Bitline bench carried its own replica row load
+----------------------------------------------
+
+The bitline bench typed its own copy of the replica wordline's row load,
+with 16 halves holding zero and 12 holding one, where the macro has 12 and
+16. Once the replica path became one parent level that the macro and both
+benches include, bl_diff at typ moved from 279.35 mV to 276.44 mV, all of it
+from that load (the old load put back into the assembled deck gave 279.35 mV
+again).
+
+bitcell_half defined twice in every macro run
+---------------------------------------------
+
+signoff writes each listed cell together with the cells that it
+instantiates, so bitcell_half came once on its own, once inside bitcell and
+once inside replica_column, and ngspice warned and kept the first copy. With
+a drawn cell, a stale schematic copy could have been the one simulated. The
+bitcell now carries its six devices itself, with the sizes of bitcell_half,
+and the SNM figures at typical did not move (143.59, 365.72 and 577.48 mV).
+
+Drawn replica column: wire far above the estimates
+--------------------------------------------------
+
+The first drawn replica column (``signoff run signoff/core.toml``) matched
+its schematic in LVS, but its extracted wire was 15.1 fF on RBL and 26.9,
+38.5 and 72.3 fF on the three segments, against the estimates of 8 and 4 fF
+in the parent level. About 0.5 fF of wire comes with every dummy half of a
+segment, on top of its junctions. On the extracted column the TM steps were
+232 to 730 ps and the TM=00 discharge 2.59 ns at slow. A better fold brought
+seg3 from 80 fF to 72 fF but cannot close a factor of three, so the segment
+loads were sized again against the extracted wire (see below), and the
+estimated wire caps of RBL and the segments left the parent level, since the
+drawn cell carries them.
+
+Drawn sense amplifier: mean offset moved by the layout
+------------------------------------------------------
+
+The offset sigma of the drawn amplifier is 4.6 to 5.8 mV over the corners
+(30 samples, ``signoff sim signoff/khurep.toml sa_offset``), but the mean moved:
+-12.1 mV on the drawn cell against -26.4 mV on the schematic at typ. An
+earlier drawing with shared tracks moved it by 38 mV, and one whose mean
+changed between -30 and +27 mV with the track order alone. The ABBA drains
+(drain_p outside, drain_n inside) cannot be drawn mirror-symmetric, and about
+0.2 fF of coupling differs between the two sides. The schematic mean of
+-26.4 mV in the offset bench itself is not explained yet; the output latch
+loading outp and outn unequally is the first suspect, not confirmed. The
+sigma row cannot see a mean; the worst bitline differential over mismatch
+(194 mV at sf) still leaves the mean and 4 sigma inside it.
+
+Row decode slip caught on a short bench
+---------------------------------------
+
+The planted fault that merges rows 0 and 1 of the decoder used to rerun the
+whole macro at typical (about 31 CPU minutes). The decode bench drives the
+four address flip-flops, the row decoder and the 16 wordline drivers with
+write timing from the real timing block, each wordline loaded by a row's 32
+pass gates, and counts wordlines at the wrong level over all 16 rows. It
+gives 0 at all five corners on the present circuits and 2 with the slip
+(``signoff sim signoff/khurep.toml decode``, 2026-12-24). The whole macro
+pattern with the slip, at typical, is recorded in the README.

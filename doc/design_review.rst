@@ -117,3 +117,71 @@ A second reading of the plan raised two more cases.
        until CLK falls.
      - clock_high, a write and a read each with CLK held high for 20 us at
        fs and 105 C (project row clock_high). Exists.
+
+Review after the first build
+----------------------------
+
+The plan's section on what changes after the first build was read against
+the first build's netlists, benches and run logs. Nothing was simulated for
+the review. The cases below were checked against those files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 8 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The bitline and TM benches carried their own copies of the replica
+       wire loads. With an extracted replica column they would count the
+       segment wire twice, so the seg1 step at slow would pass 250 ps, and
+       a fix by smaller segments would push the fast step under 60 ps.
+     - high
+     - One parent level, replica_path, holds the replica wordline, the
+       replica column, the SAE driver and their wire loads. The macro top
+       and both benches include it. A drawn cell takes away only the wire
+       it draws.
+     - tm_screen and bitline at the five corners. RUNSTATUS_CASE11
+   * - Trimming idle drains and route cannot halve the bitline
+       differential, because 370 ps of the 1174 ps from wordline to SAE at
+       ss and -40 C lie after the RBL trip. Slow access lands near 3.6 ns
+       before extracted wiring.
+     - medium
+     - A measured breakdown of the read path at slow decides where the
+       time comes from. Doubling the active cells with every segment keeps
+       each step and halves the fixed part's time.
+     - macro at slow (access_time) and tm_screen at every corner.
+       RUNSTATUS_CASE12
+   * - Bitlines released while CE is low break the next read. pch_n turns
+       off at every CLK rise, so a standby measure that releases the
+       bitlines leaves the first access without precharge, and at fast,
+       1.32 V and 105 C RBL reaches its trip in about 115 ns, so SAE fires
+       before the wordline. A bias on the array's source has the same exit
+       case while the replica sits on true ground.
+     - high
+     - A standby measure precharges in every CLK-low phase ahead of a
+       capture edge, and the replica sees the same bias as the array. The
+       standby bench ends with reads after its standby window.
+     - RUNSTATUS_CASE13
+   * - The tolerance trial on the first 105 ns of the macro pattern held
+       four writes and no read, while both "timestep too small" stops came
+       in reads.
+     - medium
+     - Every change of simulator options is timed on the whole pattern at
+       every corner before CI. reltol stays at 1e-4 wherever the default
+       still stops, and the whole run is held to 200 CPU minutes.
+     - RUNSTATUS_CASE14
+   * - Planted-fault examples that miss. A controller whose down elements
+       count up misses only an idempotent coupling fault with the aggressor
+       above the victim. A finger drawn 10% narrower moves the offset sigma
+       by about 1%, which only LVS sees. A TM switch tied on leaves TM=00,
+       the model's figure, unchanged.
+     - medium
+     - The injected set holds all four idempotent coupling faults with the
+       aggressor on either side. The layout fault names the check that
+       catches it. The model fault grounds the gate of one active replica
+       cell, so every step grows.
+     - bist_bench with the planted controller fault, core.toml with the
+       layout fault, tm_step_max with the replica fault. The layout fault
+       RUNSTATUS_CASE15
