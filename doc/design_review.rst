@@ -142,7 +142,7 @@ the review. The cases below were checked against those files.
        replica column, the SAE driver and their wire loads. The macro top
        and both benches include it. A drawn cell takes away only the wire
        it draws.
-     - tm_screen and bitline at the five corners. RUNSTATUS_CASE11
+     - tm_screen and bitline at the five corners. Exists, on the extracted replica column.
    * - Trimming idle drains and route cannot halve the bitline
        differential, because 370 ps of the 1174 ps from wordline to SAE at
        ss and -40 C lie after the RBL trip. Slow access lands near 3.6 ns
@@ -152,7 +152,7 @@ the review. The cases below were checked against those files.
        time comes from. Doubling the active cells with every segment keeps
        each step and halves the fixed part's time.
      - macro at slow (access_time) and tm_screen at every corner.
-       RUNSTATUS_CASE12
+       Exists: 3.21 ns at slow on the schematic; the extracted figure is in the README.
    * - Bitlines released while CE is low break the next read. pch_n turns
        off at every CLK rise, so a standby measure that releases the
        bitlines leaves the first access without precharge, and at fast,
@@ -163,7 +163,9 @@ the review. The cases below were checked against those files.
      - A standby measure precharges in every CLK-low phase ahead of a
        capture edge, and the replica sees the same bias as the array. The
        standby bench ends with reads after its standby window.
-     - RUNSTATUS_CASE13
+     - No standby measure is built, so no bitline is released. The standby
+       bench reads two words after 1.1 us with CE low and CLK stopped at
+       fast, 1.32 V and 105 C (project row standby_reads). Exists.
    * - The tolerance trial on the first 105 ns of the macro pattern held
        four writes and no read, while both "timestep too small" stops came
        in reads.
@@ -171,7 +173,9 @@ the review. The cases below were checked against those files.
      - Every change of simulator options is timed on the whole pattern at
        every corner before CI. reltol stays at 1e-4 wherever the default
        still stops, and the whole run is held to 200 CPU minutes.
-     - RUNSTATUS_CASE14
+     - The trials on 205 ns with reads and on the whole pattern at five
+       corners are in the design notes; the CI run's times are in the
+       README. Exists.
    * - Planted-fault examples that miss. A controller whose down elements
        count up misses only an idempotent coupling fault with the aggressor
        above the victim. A finger drawn 10% narrower moves the offset sigma
@@ -184,4 +188,5 @@ the review. The cases below were checked against those files.
        cell, so every step grows.
      - bist_bench with the planted controller fault, core.toml with the
        layout fault, tm_step_max with the replica fault. The layout fault
-       RUNSTATUS_CASE15
+       exists (a swapped drain pair, caught by LVS of the sense amplifier).
+       The controller's bench and the model fault wait for the model.
