@@ -7,12 +7,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import readme_results  # noqa: E402
 
 TABLE = "| Row | Limit |\n|---|---|\n| Access | at most 4 |\n"
-README = f"# Top\n\n{readme_results.BEGIN}\nold\n{readme_results.END}\n\n## Use\n"
+README = f"# Top\n\n{readme_results.BEGIN}\nstale results\n{readme_results.END}\n\n## Use\n"
 
 
 def test_table_replaces_the_block_and_keeps_the_rest():
     text = readme_results.splice(README, TABLE, "the CI run of a day")
-    assert "old" not in text
+    assert "stale results" not in text
     assert "| Access | at most 4 |" in text
     assert "From the CI run of a day." in text
     assert text.startswith("# Top\n") and text.endswith("## Use\n")
