@@ -250,3 +250,20 @@ pass gates, and counts wordlines at the wrong level over all 16 rows. It
 gives 0 at all five corners on the present circuits and 2 with the slip
 (``signoff sim signoff/khurep.toml decode``, 2026-12-24). The whole macro
 pattern with the slip, at typical, is recorded in the README.
+
+March C- time reversal at slow, sf and fs (closed)
+--------------------------------------------------
+
+The controller was compiled at a 1 ps precision, which is also the
+tolerance of the Icarus shim of d_cosim, while ngspice stepped back 1.2 to
+2.2 ps at the CLK falls. The controller is now compiled at 10 ps, and each
+bridge delay has a deck of its own (march_row with 0 ps bridges,
+march_row_late with 200 ps), which signoff runs side by side. With the
+project's options both decks gave fails = 0 and no time reversal at all
+five corners and at slow, 0.95 V and -40 C (``signoff sim``, 2026-12-24,
+commit 921ccba with these changes), at 28 to 35 CPU minutes a deck. The
+decks then moved to trapezoidal integration at the default tolerance, since
+the controller compares Q at the CLK fall after each read: at typical and
+at slow, 0.95 V and -40 C both decks again gave fails = 0 with no time
+reversal, at 12 to 14 CPU minutes a deck on a loaded machine (standalone
+ngspice on the decks of ``signoff sim``, 2026-12-24).
