@@ -267,3 +267,20 @@ the controller compares Q at the CLK fall after each read: at typical and
 at slow, 0.95 V and -40 C both decks again gave fails = 0 with no time
 reversal, at 12 to 14 CPU minutes a deck on a loaded machine (standalone
 ngspice on the decks of ``signoff sim``, 2026-12-24).
+
+Run time of the whole CI run
+----------------------------
+
+The CI run of commit bddb9d2 (8 cores, clean clone, nothing else running)
+took 34.4 minutes and 239 CPU minutes, against 118 minutes and 363 CPU
+minutes on commit bd9607e. The March decks (43 CPU minutes for four runs,
+against 134) and the decode bench in place of a second macro run for the
+planted fault (2.5 CPU minutes, against 31) made the difference. The five
+macro runs still take 150 CPU minutes. Three looser settings for the macro
+deck were tried, each recorded above: trapezoidal at the default tolerance
+(the access time came out 4 to 6% long at every corner), trapezoidal at
+``reltol=3e-4`` (stopped with "timestep too small" at fast, 156.234 ns, in
+the same read as the Gear stop) and Gear at ``reltol=3e-4`` (13% faster on
+the 205 ns window, with the Q crossings 5 to 10 ps late). None keeps both the
+access time and every corner, so the CPU aim is missed and stands in the
+pending list.
