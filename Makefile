@@ -41,13 +41,13 @@ generate:
 	$(PYTHON) scripts/gen_march_row.py --bench march_row_late benches/march_row_late.sp
 
 # DESIGN RUNS
-typ: deps
+typ: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	signoff sim $(CONFIG) macro --corner typ
 	@echo "run folder: $(BUILD)/signoff/khurep.sim.macro/spec/macro/typ"
 
-snm: deps
+snm: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call check_corner)
@@ -56,7 +56,7 @@ snm: deps
 	$(PYTHON) -m khurep.snm_plot $(BUILD)/signoff/khurep.sim.snm/spec/snm/$(CORNER)* $(BUILD)/snm_$(CORNER).png
 	@echo "butterflies and wordline sweep: $(BUILD)/snm_$(CORNER).png"
 
-screen: deps
+screen: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call check_corner)
@@ -66,7 +66,7 @@ screen: deps
 # ONE BENCH AT ONE CORNER, for the runs outside CI that the README records
 # (march_row and standby at the corners where no row of the specification runs them).
 BENCHES := macro bitline snm sa_offset tm_screen standby march_row march_row_late clock_high
-bench: deps
+bench: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call check_corner)
@@ -79,7 +79,7 @@ bench: deps
 # leaves out: slow and cold, fast and hot at the low supply, fast and hot at the high supply.
 # The figures of each run stand in its spec/table.md, and the README records them.
 CROSSING_BENCHES := bitline tm_screen sa_offset snm
-crossings: deps
+crossings: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	signoff sim -j 3 --out $(BUILD)/crossings/slow_cold $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=-40
