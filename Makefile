@@ -23,7 +23,7 @@ AT := $(if $(VDD),--at vdd=$(VDD))
 .PHONY: bench help deps generate typ snm screen crossings draw layout extract bist datasheet test signoff clean
 
 help:
-	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | bench BENCH=march_row CORNER=slow | test | signoff | bist | layout | extract | datasheet"
+	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | bench BENCH=march_row CORNER=slow | crossings | test | draw | layout | extract | bist | datasheet"
 
 # DEPENDENCIES
 deps:
@@ -65,7 +65,7 @@ screen: deps draw
 
 # ONE BENCH AT ONE CORNER, for the runs outside CI that the README records
 # (march_row and standby at the corners where no row of the specification runs them).
-BENCHES := macro bitline snm sa_offset tm_screen standby march_row march_row_late clock_high
+BENCHES := macro bitline snm sa_offset tm_screen standby march_row march_row_late clock_high decode
 bench: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)

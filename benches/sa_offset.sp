@@ -1,4 +1,7 @@
 Khurep sense-amplifier input offset by bisection on the read pair
+.include circuits/column_mux.spice
+.include circuits/precharge.spice
+.include circuits/output_latch.spice
 
 .param diff=0
 

@@ -1,5 +1,7 @@
 Khurep TM screen on the replica path
 .include circuits/replica_path.spice
+.include circuits/wl_driver.spice
+.include circuits/bitcell_half.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
