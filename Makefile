@@ -36,9 +36,11 @@ generate:
 	$(PYTHON) scripts/gen_macro.py --bench common benches/macro_common.spice
 	$(PYTHON) scripts/gen_macro.py benches/macro.sp
 	$(PYTHON) scripts/gen_macro.py --bench clock_high benches/clock_high.sp
+	$(PYTHON) scripts/gen_macro.py --bench model benches/model_macro.sp
 	$(PYTHON) scripts/gen_standby.py benches/standby.sp
 	$(PYTHON) scripts/gen_march_row.py benches/march_row.sp
 	$(PYTHON) scripts/gen_march_row.py --bench march_row_late benches/march_row_late.sp
+	$(PYTHON) scripts/gen_bitline_wave.py benches/bitline.sp benches/bitline_wave.sp
 
 # DESIGN RUNS
 typ: deps draw
@@ -65,7 +67,7 @@ screen: deps draw
 
 # ONE BENCH AT ONE CORNER, for the runs outside CI that the README records
 # (march_row and standby at the corners where no row of the specification runs them).
-BENCHES := macro bitline snm sa_offset tm_screen standby march_row march_row_late clock_high decode
+BENCHES := macro bitline snm sa_offset tm_screen standby march_row march_row_late clock_high decode model input_stage
 bench: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
@@ -124,16 +126,50 @@ extract:
 	signoff extract signoff/core.toml
 	@echo "extracted netlists: $(foreach cell,$(CORE_CELLS),$(BUILD)/extracted/$(cell).spice)"
 
-# NOT BUILT YET
-datasheet bist:
-	@echo "make $@: this part of Khurep is not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# MARCH C-
+# The full March on the model, with its injected faults, and the reset test. A CORNER given on
+# the command line adds the one-row March on transistors at that corner.
+BIST_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER))
+bist: deps $(if $(BIST_CORNER),draw)
+	$(call need,iverilog)
+	$(PYTHON) -m khurep.bist_rtl
+ifneq ($(BIST_CORNER),)
+	$(call need,signoff)
+	$(call need,ngspice)
+	$(call check_corner)
+	signoff sim $(CONFIG) march_row --corner $(BIST_CORNER)
+	@echo "run folder: $(BUILD)/signoff/khurep.sim.march_row/spec/march_row/$(BIST_CORNER)"
+endif
+
+# DATASHEET
+# Written from the last signoff run, which make test leaves in build/signoff (SIGNOFF_RUN may
+# name a CI run's folder instead), and from the input-stage and bitline waveform benches run
+# here. layout_rules exits 1 on a failed rule, which the datasheet shows, so only its output is
+# kept; a crash leaves a cell out and the datasheet stops on it.
+DATASHEET := $(BUILD)/datasheet
+SIGNOFF_RUN ?= $(BUILD)/signoff
+datasheet: deps draw
+	$(call need,signoff)
+	$(call need,ngspice)
+	@for config in khurep core; do test -f $(SIGNOFF_RUN)/$$config/report.json || { \
+	  echo "make datasheet: $(SIGNOFF_RUN)/$$config/report.json is missing; run make test" >&2; exit 1; }; done
+	$(PYTHON) scripts/gen_bitline_wave.py benches/bitline.sp benches/bitline_wave.sp
+	signoff sim -j 2 --out $(DATASHEET)/input_stage $(CONFIG) input_stage --corner slow,fast
+	signoff sim -j 2 --out $(DATASHEET)/bitline_wave $(CONFIG) bitline_wave --corner slow,typ,fast
+	@mkdir -p $(DATASHEET)
+	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(CORE_CELLS),$(BUILD)/layout/$(cell).gds) \
+	  > $(DATASHEET)/layout_rules.txt || true
+	$(PYTHON) -m khurep.snm_plot $(SIGNOFF_RUN)/khurep/spec/snm/slow_vdd_1.08_sample_* doc/datasheet_butterflies_slow.png
+	$(PYTHON) -m khurep.plot_datasheet --signoff $(SIGNOFF_RUN) --waves $(DATASHEET)/bitline_wave --out doc
+	$(PYTHON) -m khurep.datasheet --signoff $(SIGNOFF_RUN) --input-stage $(DATASHEET)/input_stage \
+	  --layout-rules $(DATASHEET)/layout_rules.txt --out doc/datasheet.md
 
 # TESTS AND SIGN-OFF
 test: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call need,iverilog)
+	$(call need,openroad)
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

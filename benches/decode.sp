@@ -67,6 +67,10 @@ Xff_a2 a2 clk_int a2_q a2_qn vdd vss dff
 Xff_a3 a3 clk_int a3_q a3_qn vdd vss dff
 Xff_a4 a4 clk_int a4_q a4_qn vdd vss dff
 Xff_a5 a5 clk_int a5_q a5_qn vdd vss dff
+Cwire_a2_q a2_q vss 3f
+Cwire_a3_q a3_q vss 3f
+Cwire_a4_q a4_q vss 3f
+Cwire_a5_q a5_q vss 3f
 
 * ROW DECODE AND WORDLINE DRIVERS
 Xrow a2_q a3_q a4_q a5_q sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd vss row_decoder

@@ -42,7 +42,7 @@ set num_threads=1
 save rwl rbl sae
 
 * TM 00
-tran 50p 5.2n
+tran 50p 6.4n
 meas tran delay0 trig v(rwl) val=$&half td=2.9n rise=1 targ v(sae) val=$&half td=2.9n rise=1
 meas tran rbl_fall trig v(rwl) val=$&half td=2.9n rise=1 targ v(rbl) val=$&half td=2.9n fall=1
 set t0 = $&delay0
@@ -52,7 +52,7 @@ set t_rbl = $&rbl_fall
 alterparam code=1
 alterparam first_code=1
 reset
-tran 50p 5.2n
+tran 50p 6.4n
 meas tran delay1 trig v(rwl) val=$&half td=2.9n rise=1 targ v(sae) val=$&half td=2.9n rise=1
 set t1 = $&delay1
 
@@ -60,7 +60,7 @@ set t1 = $&delay1
 alterparam code=2
 alterparam first_code=2
 reset
-tran 50p 5.2n
+tran 50p 6.4n
 meas tran delay2 trig v(rwl) val=$&half td=2.9n rise=1 targ v(sae) val=$&half td=2.9n rise=1
 set t2 = $&delay2
 
@@ -68,7 +68,7 @@ set t2 = $&delay2
 alterparam code=3
 alterparam first_code=3
 reset
-tran 50p 5.2n
+tran 50p 6.4n
 meas tran delay3 trig v(rwl) val=$&half td=2.9n rise=1 targ v(sae) val=$&half td=2.9n rise=1
 set t3 = $&delay3
 
@@ -76,7 +76,7 @@ set t3 = $&delay3
 alterparam code=0
 alterparam seg_start=0
 reset
-tran 50p 5.2n
+tran 50p 6.4n
 meas tran delay_return trig v(rwl) val=$&half td=2.9n rise=1 targ v(sae) val=$&half td=2.9n rise=1
 set t_return = $&delay_return
 

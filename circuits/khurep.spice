@@ -95,4 +95,20 @@ Cwire_rsel_n2 rsel_n2 VSS 13f
 Cwire_wsel2 wsel2 VSS 13f
 Cwire_rsel_n3 rsel_n3 VSS 13f
 Cwire_wsel3 wsel3 VSS 13f
+
+* CAPTURED INPUTS
+* The flip-flop bank sits beside the decoders, so the address runs are short. Data and TM
+* cross the array's height to the write drivers and to the replica column's TM decode.
+Cwire_a0_q a0_q VSS 3f
+Cwire_a1_q a1_q VSS 3f
+Cwire_a2_q a2_q VSS 3f
+Cwire_a3_q a3_q VSS 3f
+Cwire_a4_q a4_q VSS 3f
+Cwire_a5_q a5_q VSS 3f
+Cwire_d0_q d0_q VSS 9f
+Cwire_d1_q d1_q VSS 9f
+Cwire_d2_q d2_q VSS 9f
+Cwire_d3_q d3_q VSS 9f
+Cwire_tm0_q tm0_q VSS 9f
+Cwire_tm1_q tm1_q VSS 9f
 .ends khurep

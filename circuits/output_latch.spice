@@ -13,6 +13,12 @@ Xreset_n2 reset_stack outp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.204p as
 Xreset_p1 state_b outp vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.17p as=0.34p pd=2.34u ps=2.68u   ; first gate of a read of 0, drain shared with reset_p2
 Xreset_p2 state_b state vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.085p as=0.17p pd=1.34u ps=1.68u   ; drain shared with reset_p1
 
+* LOAD BALANCE
+* The reset side is twice as wide for a fast read of 1, which leaves outp with more gate than
+* outn and gave the drawn amplifier about -11 mV of offset in favour of a read of 1. A dummy
+* gate on outn takes it to within 1.1 mV at the five corners.
+Xbalance_n vss outn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u   ; sized on the extracted amplifier, no mismatch
+
 * Q DRIVER
 * A read of 1 reaches q through both NAND gates and a read of 0 through one, so rising q is the
 * later edge.

@@ -94,20 +94,25 @@ module march_cminus #(
     end
 
     // READ CHECK
-    // Q is taken at the falling edge after the capturing rising edge, when the read data has
-    // settled. The match is the condition and the count sits in the else branch, so an unknown
-    // Q in simulation counts as a failure.
+    // Q is compared at the falling edge after the capturing rising edge, when the read data has
+    // settled, and counted one cycle later, because the half cycle left after the access time
+    // holds the compare but not the counter. The match is the condition and the mismatch sits in
+    // the else branch, so an unknown Q in simulation counts as a failure.
+    logic mismatch;
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            mismatch   <= 1'b0;
             fail_count <= '0;
-        end else if (check) begin
-            if (q == expected) begin
-            end else if (fail_count != {COUNT_BITS{1'b1}}) begin
+        end else begin
+            if (check && q == expected) mismatch <= 1'b0;
+            else                        mismatch <= check;
+            if (mismatch && fail_count != {COUNT_BITS{1'b1}})
                 fail_count <= fail_count + 1'b1;
-            end
         end
     end
 
-    assign done = (state == FINISHED);
+    // done waits for the count of the last read
+    assign done = (state == FINISHED) && !mismatch;
 
 endmodule

@@ -29,3 +29,13 @@ def test_missing_or_swapped_markers_fail():
 def test_garbled_table_fails():
     with pytest.raises(ValueError):
         readme_results.splice(README, "no table here\n", "run")
+
+
+def test_sourced_table_names_the_source_of_each_row():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    table = readme_results.sourced_table(root / "tests/cases/datasheet_table.md", root / "signoff/khurep.toml", root)
+    lines = table.splitlines()
+    assert lines[0] == "| Row | Limit | Worst | Unit | Where | Source | Status |"
+    access = next(line for line in lines if line.startswith("| Read access time"))
+    snm = next(line for line in lines if line.startswith("| Read SNM"))
+    assert "| extracted |" in access and "| schematic |" in snm

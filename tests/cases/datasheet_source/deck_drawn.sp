@@ -1,0 +1,4 @@
+Deck through an included parent
+.include circuits/parent.spice
+Xp a b vdd vss parent
+.end

@@ -1,0 +1,3 @@
+Deck through a library cell
+Xh a y vdd vss holder
+.end

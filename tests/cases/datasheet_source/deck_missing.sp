@@ -1,0 +1,4 @@
+Deck with a missing include
+.include circuits/nothing.spice
+Xp a b vdd vss parent
+.end
