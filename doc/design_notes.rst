@@ -234,10 +234,37 @@ earlier drawing with shared tracks moved it by 38 mV, and one whose mean
 changed between -30 and +27 mV with the track order alone. The ABBA drains
 (drain_p outside, drain_n inside) cannot be drawn mirror-symmetric, and about
 0.2 fF of coupling differs between the two sides. The schematic mean of
--26.4 mV in the offset bench itself is not explained yet; the output latch
-loading outp and outn unequally is the first suspect, not confirmed. The
-sigma row cannot see a mean; the worst bitline differential over mismatch
-(194 mV at sf) still leaves the mean and 4 sigma inside it.
+-26.4 mV in the offset bench itself was not explained then; the output
+latch loading outp and outn unequally was the first suspect, and evening
+that load took the drawn cell's mean to within about 1 mV of zero (next
+entry). The sigma row cannot see a mean; the worst bitline differential
+over mismatch (194 mV at sf) still leaves the mean and 4 sigma inside it.
+
+Sense-amplifier mean offset from the output latch's load
+--------------------------------------------------------
+
+The output latch's reset side is twice as wide as its set side, for a fast
+read of 1, so outp carried more gate than outn, and the amplifier resolved
+toward a read of 1. On the drawn amplifier without mismatch the offset bench
+gave between -6.4 and -14.0 mV over the five corners (runs on the working
+tree of 2026-12-24, before the change). A dummy nMOS gate of 0.4 um on
+outn, tied off, evens the load. The model bench of the CI run of commit
+4783ba2, which runs the same deck without mismatch, reads -0.41 mV at typ,
++0.18 at slow, -1.11 at fast and -0.06 at sf and fs (sense_offset_mv). The
+whole pattern at slow reads 3.499 ns with no error in that run, against
+3.494 ns in the CI run of abb4864, before the dummy.
+
+TM screen window voided a slow replica
+--------------------------------------
+
+The tm_screen bench measured each TM setting in a 5.2 ns transient. With the
+planted replica fault (two active replica cells with their gates grounded)
+the enable at TM=00 and slow came after the window, the measure failed, and
+the row was void instead of failed. The window is now 6.4 ns, and the
+faulted copy reads 317.94 ps for the largest step at slow, against the
+limit of 250 ps, in the CI run of commit 4783ba2, while the clean circuit's
+steps, 70.278 ps at the least and 221.38 ps at the most, are those of the
+CI run of abb4864 with the 5.2 ns window.
 
 Row decode slip caught on a short bench
 ---------------------------------------
@@ -268,6 +295,26 @@ at slow, 0.95 V and -40 C both decks again gave fails = 0 with no time
 reversal, at 12 to 14 CPU minutes a deck on a loaded machine (standalone
 ngspice on the decks of ``signoff sim``, 2026-12-24).
 
+March deck stopped at typical with a 500 ps step cap
+----------------------------------------------------
+
+In the whole CI run of commit df5c8ed (2026-12-25), march_row_late at
+typical stopped at 216.66 ns with "timestep too small" (timestep 6.25e-22,
+no node named), so row march_row_late had no value and the run failed; the
+other three March runs of CI and every other row passed. The same deck in
+a standalone ngspice run stopped at the same time, so the stop is
+repeatable. ngspice named no node, so there was no node to mend in the circuit or
+its drive; the stop lies in the deck's integration: three changes
+each ran the same deck through with fails = 0, in standalone runs of the
+CI run's deck: a 200 ps step cap (821 CPU seconds), trapezoidal at
+``reltol=5e-4`` (992 s) and Gear at the default tolerance (1066 s). Both
+March decks now cap steps at 200 ps, as the macro deck does since its stop
+at slow. With the cap, both decks gave fails = 0 and no time reversal at
+all five corners, each at its own supply and temperature and at 0.95 V and
+-40 C (``signoff sim signoff/khurep.toml march_row march_row_late --corner
+typ,slow,fast,sf,fs``, 20 runs, working tree of 2026-12-25 with this
+change).
+
 Run time of the whole CI run
 ----------------------------
 
@@ -283,4 +330,55 @@ deck were tried, each recorded above: trapezoidal at the default tolerance
 the same read as the Gear stop) and Gear at ``reltol=3e-4`` (13% faster on
 the 205 ns window, with the Q crossings 5 to 10 ps late). None keeps both the
 access time and every corner, so the CPU aim is missed and stands in the
-pending list.
+pending list. The CI run of commit 4783ba2 (2026-12-25), with the March decks'
+step cap, took 40.3 minutes and 264 CPU minutes: the five macro runs 157
+CPU minutes and the four March runs 45, read from their processes every
+15 s. With the model and the flow in, the plan aims at 30 minutes, so the
+wall time is missed as well.
+
+March C- controller short of setup time at slow
+-----------------------------------------------
+
+The first flow run of the controller (kit OpenROAD flow, slow and fast
+Liberty, 5% derate, 2026-12-24) gave -0.095 ns of setup slack at slow on the
+path from q[0] to fail_count[2]. Q may settle as late as the 4.0 ns access
+limit, which leaves about 1 ns before the falling edge that takes it, and
+that half cycle held both the compare and the 8-bit saturating increment.
+Timing repair in the flow stopped at -0.067 ns whatever its settings. The
+controller now keeps the compare in a mismatch flip-flop at the falling
+edge and counts it one cycle later, and done stays low while a mismatch
+waits to be counted. The worst setup slack at slow became +0.467 ns
+(`signoff sim signoff/khurep.toml bist_flow`), and the bench on the model
+gives the same counts as before, a fault on the very last read included.
+
+Input-stage bench stopped on its last source point
+--------------------------------------------------
+
+The first input-stage deck ended its transient exactly on the last corner of
+the CLK source, and some runs at typical stopped there with "timestep too
+small". The transient now ends 0.3 ns after the last source edge. The same
+deck took 5.5 CPU minutes a corner with a 6.3 ns transient and fine
+bisection; a 3.2 ns transient, a 20 ps print step and nine bisection steps
+(2.4 ps resolution) bring it to about 1.9 CPU minutes.
+
+Standby leakage: the long channel raises it
+-------------------------------------------
+
+The second recorded attempt on the standby stretch row looked at where a
+cell's 20 nA goes, with single devices and one cell in a standalone ngspice
+run at ff, 1.32 V and 105 C (kit models, 2026-12-24). Raising the array's
+source by 0.1, 0.2 and 0.3 V in the cell bench cut the bitline's share from
+8.5 nA to 0.71, 0.06 and 0.01 nA, but the supply's share only from 11.9 to
+10.3, 9.2 and 8.4 nA, so a source bias alone leaves the array near 2.2 uA.
+The supply's share is the off pull-down's drain current, and it is not a
+junction or gate current: at W = 0.3 um the sg13_lv nMOS drain current with
+the gate at 0 is 1.07 nA at L = 0.13 um, 3.6 at 0.2, 7.4 at 0.3, 10.7 at
+0.5, 11.0 at 0.8, 9.8 at 1.2 and 8.0 nA at 1.8 um. The threshold falls with
+length (reverse short-channel effect), so the long-channel cell leaks more
+than a short one would. Gate current of an on pull-down grows with area
+from 0.06 nA at 0.13 um to 3.7 nA at 1.8 um. A cell at the shortest length
+would draw about 3 nA, about 0.8 uA for the array, which would bring the
+macro near the 2 uA stretch limit. That cell carries about ten times the
+read current, so the replica segments, the drawn replica column and every
+row that depends on cell current would have to be redone, and the third
+attempt is left for that redesign.

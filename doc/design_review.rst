@@ -74,7 +74,10 @@ that covers the case and says whether it exists yet.
      - medium
      - Budget of 175 CPU minutes, and faults aimed at short rows.
      - A timed whole CI run with its core count, in the README. Exists;
-       the run took 363 CPU minutes, over the budget (pending ci_time).
+       the CI run of commit 4783ba2 (2026-12-25, 8 cores) took 40.3
+       minutes and 264 CPU minutes, over the CPU budget and the 30
+       minutes aimed at once the model and flow are in (pending
+       ci_time).
    * - Supply current under-counted (flip-flops, a 90 fF long-channel
        wordline, 12 half-selected columns discharging in a write).
      - low
@@ -85,8 +88,10 @@ that covers the case and says whether it exists yet.
    * - Access budget at slow about 0.7 ns short.
      - low
      - Budget of 3.15 ns from the kit's slow cell tables.
-     - macro at slow (access_time) and the model row at slow. The macro run
-       exists. The model does not exist yet.
+     - macro at slow (access_time) and the model row at slow. Both exist;
+       the model's access time at slow lies 1.31% under the transistor
+       figure (model bench of the CI run of commit 4783ba2), and the
+       whole pattern reads 3.50 ns at slow in that run.
 
 Second review
 -------------
@@ -187,6 +192,18 @@ the review. The cases below were checked against those files.
        catches it. The model fault grounds the gate of one active replica
        cell, so every step grows.
      - bist_bench with the planted controller fault, core.toml with the
-       layout fault, tm_step_max with the replica fault. The layout fault
-       exists (a swapped drain pair, caught by LVS of the sense amplifier).
-       The controller's bench and the model fault wait for the model.
+       layout fault, tm_step_max with the replica fault. All three exist.
+       The controller bench injects stuck-at, transition, two address
+       faults and the eight idempotent coupling faults into the model's
+       array. With its elements all counting up, the controller misses
+       four of the eight coupling cases (two with the aggressor above, two
+       below) and the address fault whose second word lies below, so the
+       finding's "only above" was too narrow, and the full set catches it
+       (failures = 5). The layout fault (a swapped drain pair) is caught by
+       LVS of the sense amplifier. With eight active replica cells the
+       circuit fault grounds the gates of two of them, in the schematic and
+       in the layout script, and tm_step_max reads 317.94 ps at slow
+       against 250. All three were caught in the whole CI run of commit
+       4783ba2 (2026-12-25), with these figures. The model's replica delay
+       and access time move with the replica fault (README, planted
+       faults, from a run of the model bench at slow on a patched copy).
