@@ -55,6 +55,24 @@ def footer(figure, text, width):
     figure.text(0.01, 0.01, textwrap.fill(text, width), fontsize=7, color="0.3", ha="left", va="bottom")
 
 
+def finish_bars(figure, axes, limits, label, top, note, out):
+    """Limit lines, corner axis and footer of a bar chart by corner, written to out."""
+    positions = np.arange(len(datasheet.CORNERS))
+    for value, text in limits:
+        axes.axhline(value, color="tab:red", linewidth=0.8, linestyle="--")
+        axes.text(positions[-1] + 0.45, value, text, fontsize=7, va="bottom", ha="right", color="tab:red")
+    axes.set_xticks(positions, datasheet.CORNERS)
+    axes.set_ylabel(label, fontsize=8)
+    axes.set_ylim(0, top)
+    axes.tick_params(labelsize=7)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.grid(axis="y", linewidth=0.3)
+    footer(figure, note, 90)
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
 # BITLINE AND SAE
 def plot_waves(waves_dir, run, out):
     figure, axes = plt.subplots(2, len(WAVE_CORNERS), figsize=(9, 4.6), sharex=True)
@@ -96,20 +114,8 @@ def plot_tm_steps(values, run, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
     axes.bar(positions - 0.2, step_min, width=0.4, label="smallest step")
     axes.bar(positions + 0.2, step_max, width=0.4, label="largest step")
-    axes.axhline(60, color="tab:red", linewidth=0.8, linestyle="--")
-    axes.axhline(250, color="tab:red", linewidth=0.8, linestyle="--")
-    axes.text(positions[-1] + 0.45, 250, "250 ps", fontsize=7, va="bottom", ha="right", color="tab:red")
-    axes.text(positions[-1] + 0.45, 60, "60 ps", fontsize=7, va="bottom", ha="right", color="tab:red")
-    axes.set_xticks(positions, datasheet.CORNERS)
-    axes.set_ylabel("enable advance of one TM step (ps)", fontsize=8)
-    axes.set_ylim(0, 280)
-    axes.tick_params(labelsize=7)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.grid(axis="y", linewidth=0.3)
-    footer(figure, f"tm_screen on the extracted replica path, {run}", 90)
-    figure.tight_layout(rect=(0, 0.09, 1, 1))
-    figure.savefig(out, dpi=80)
-    plt.close(figure)
+    finish_bars(figure, axes, ((60, "60 ps"), (250, "250 ps")), "enable advance of one TM step (ps)", 280,
+                f"tm_screen on the extracted replica path, {run}", out)
 
 
 # ACCESS TIME
@@ -132,18 +138,8 @@ def plot_access(values, model, run, out):
              color="0.7", label=SCHEMATIC_ACCESS["run"])
     axes.bar(positions, access, width=0.27, color="tab:blue", label="extracted core")
     axes.bar(positions + 0.27, model, width=0.27, color="tab:orange", label="model")
-    axes.axhline(4.0, color="tab:red", linewidth=0.8, linestyle="--")
-    axes.text(positions[-1] + 0.45, 4.0, "4 ns", fontsize=7, va="bottom", ha="right", color="tab:red")
-    axes.set_xticks(positions, datasheet.CORNERS)
-    axes.set_ylabel("read access time, clock to Q (ns)", fontsize=8)
-    axes.set_ylim(0, 4.6)
-    axes.tick_params(labelsize=7)
-    axes.legend(fontsize=7, loc="upper left")
-    axes.grid(axis="y", linewidth=0.3)
-    footer(figure, f"macro pattern and model bench, {run}", 90)
-    figure.tight_layout(rect=(0, 0.09, 1, 1))
-    figure.savefig(out, dpi=80)
-    plt.close(figure)
+    finish_bars(figure, axes, ((4.0, "4 ns"),), "read access time, clock to Q (ns)", 4.6,
+                f"macro pattern and model bench, {run}", out)
 
 
 def main(argv=None):
