@@ -143,7 +143,7 @@ def common():
     return "\n".join(lines + output_loads() + ["", "* CELL CONTENTS"] + initial_cells() + [""])
 
 
-def control(stop_ns, start_ns, output, limit):
+def control(stop_ns, start_ns, output, limit, tolerance=()):
     return [
         "",
         ".control",
@@ -151,6 +151,7 @@ def control(stop_ns, start_ns, output, limit):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd)",
+        *tolerance,
         f"tran 100p {ns(stop_ns)} 0 {limit}",
         f"meas tran current avg i(vdd) from={ns(start_ns)} to={ns(stop_ns)}",
         "let i_vdd_ua = -current * 1e6",
@@ -179,7 +180,10 @@ def macro_deck():
     stop_ns = rises[-1] + pattern.PERIOD_NS
     # Steps are capped at 200 ps: with a 500 ps cap the run at slow stopped at 437.7 ns
     # with "timestep too small" (see the design notes).
-    return "\n".join(lines + control(stop_ns, rises[pattern.IDLE_CYCLES], "macro.txt", "200p"))
+    tolerance = ["* Trapezoidal at reltol=3e-4 keeps the Q crossings within 5 ps of Gear at 1e-4",
+                 "* and takes about three quarters of its time (design notes).",
+                 "option method=trap reltol=3e-4"]
+    return "\n".join(lines + control(stop_ns, rises[pattern.IDLE_CYCLES], "macro.txt", "200p", tolerance))
 
 
 def clock_high_deck():

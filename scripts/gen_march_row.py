@@ -138,7 +138,7 @@ def control(delay_ps, read_ns, stop_ns):
         "* TOLERANCE",
         "* The controller compares Q at the CLK fall after each read, 5 ns after the capturing edge, so this",
         "* deck runs trapezoidal at the default tolerance, about 2.3 times faster than the project's",
-        "* options. The macro bench keeps those, since its access time needs the finer steps.",
+        "* options. The macro bench runs at reltol=3e-4, since its access time needs the finer steps.",
         "* Steps are capped at 200 ps, as in the macro bench: with a 500 ps cap the late-bridge deck",
         "* stopped with \"timestep too small\" at 216.66 ns at typical (design notes).",
         "option method=trap reltol=1e-3",
