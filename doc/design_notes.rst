@@ -249,10 +249,11 @@ toward a read of 1. On the drawn amplifier without mismatch the offset bench
 gave between -6.4 and -14.0 mV over the five corners (runs on the working
 tree of 2026-12-24, before the change). A dummy nMOS gate of 0.4 um on
 outn, tied off, evens the load. The model bench of the CI run of commit
-4783ba2, which runs the same deck without mismatch, reads -0.41 mV at typ,
+be35c89, which runs the same deck without mismatch, reads -0.41 mV at typ,
 +0.18 at slow, -1.11 at fast and -0.06 at sf and fs (sense_offset_mv). The
-whole pattern at slow reads 3.499 ns with no error in that run, against
-3.494 ns in the CI run of abb4864, before the dummy.
+whole pattern at slow, with Gear at ``reltol=1e-4``, reads 3.499 ns with no
+error (the Gear run of the entry on the macro bench's integration below),
+against 3.494 ns in the CI run of abb4864, before the dummy.
 
 TM screen window voided a slow replica
 --------------------------------------
@@ -262,7 +263,7 @@ planted replica fault (two active replica cells with their gates grounded)
 the enable at TM=00 and slow came after the window, the measure failed, and
 the row was void instead of failed. The window is now 6.4 ns, and the
 faulted copy reads 317.94 ps for the largest step at slow, against the
-limit of 250 ps, in the CI run of commit 4783ba2, while the clean circuit's
+limit of 250 ps, in the CI run of commit be35c89, while the clean circuit's
 steps, 70.278 ps at the least and 221.38 ps at the most, are those of the
 CI run of abb4864 with the 5.2 ns window.
 
@@ -298,7 +299,8 @@ ngspice on the decks of ``signoff sim``, 2026-12-24).
 March deck stopped at typical with a 500 ps step cap
 ----------------------------------------------------
 
-In the whole CI run of commit df5c8ed (2026-12-25), march_row_late at
+In a whole CI run of 2026-12-25 on an earlier state of this work, under
+a commit that did not land, march_row_late at
 typical stopped at 216.66 ns with "timestep too small" (timestep 6.25e-22,
 no node named), so row march_row_late had no value and the run failed; the
 other three March runs of CI and every other row passed. The same deck in
@@ -330,11 +332,57 @@ deck were tried, each recorded above: trapezoidal at the default tolerance
 the same read as the Gear stop) and Gear at ``reltol=3e-4`` (13% faster on
 the 205 ns window, with the Q crossings 5 to 10 ps late). None keeps both the
 access time and every corner, so the CPU aim is missed and stands in the
-pending list. The CI run of commit 4783ba2 (2026-12-25), with the March decks'
-step cap, took 40.3 minutes and 264 CPU minutes: the five macro runs 157
-CPU minutes and the four March runs 45, read from their processes every
-15 s. With the model and the flow in, the plan aims at 30 minutes, so the
-wall time is missed as well.
+pending list. A CI run of 2026-12-25 on this work with the March decks'
+step cap, under a commit that did not land, took 40.3 minutes and 264 CPU
+minutes: the five macro runs 157 CPU minutes and the four March runs 45,
+read from their processes every 15 s. With the model and the flow in, the
+plan aims at 30 minutes, so the wall time is missed as well. The
+trapezoidal stop was not met again on the present circuits, and the macro
+deck has since moved to it (next entry). The CI run of commit be35c89
+(2026-12-25) took 50.7 minutes and 319 CPU minutes on a machine that runs
+the unchanged March decks about 1.6 times slower (16.8 to 19.0 CPU minutes
+a run against 10.6 to 12.0): the five macro runs 134 CPU minutes, the four
+March runs 71 and the bitline runs 26. signoff starts the March runs when
+the macro runs leave their cores, 26.5 to 29.8 minutes into the spec check,
+so the two in turn set the wall time.
+
+Macro bench back on trapezoidal integration
+-------------------------------------------
+
+The trapezoidal stop at ``reltol=3e-4`` recorded above was met on the
+circuits before the replica column had eight active cells and before the
+core was drawn. We tried the same options again on the present circuits
+(2026-12-25, commit 3a0f463), first at fast alone and then at every corner,
+with the decks of ``signoff sim`` run standalone with ``rusage``. At fast the
+whole pattern ran through with no error and no stop, at 15299 time points
+and 63569 iterations. Device evaluation takes 93% of the run (matrix load
+1747 s of 1884 s), and raising ``itl4`` from 10 to 30 left every count
+unchanged, so the rejected steps are truncation rejects and not failed
+Newton solves. Trapezoidal at ``reltol=2e-4`` and a 100 ps cap each took
+longer.
+
+The five corners, each deck run once with trapezoidal at ``reltol=3e-4``
+(``signoff sim -j 5 ... macro``, beside two other runs) and once with Gear at
+``reltol=1e-4`` (the same decks standalone, five at a time), both with the
+200 ps cap:
+
+======  ======================  ======================  ==========
+Corner  Gear 1e-4, access (ns)  Trap 3e-4, access (ns)  Difference
+======  ======================  ======================  ==========
+typ     2.0981                  2.1034                  +5.3 ps
+slow    3.4986                  3.5219                  +23.3 ps
+fast    1.3597                  1.3654                  +5.7 ps
+sf      2.3335                  2.3494                  +15.9 ps
+fs      2.8604                  2.8711                  +10.7 ps
+======  ======================  ======================  ==========
+
+Every run read the pattern back with no error. The Gear runs took 2743 to
+3042 CPU seconds each and the trapezoidal runs 1521 s on average, under a
+load that was similar but not the same, so the gain is about 1.8 times. The
+largest shift is 0.7% of the access time at slow, against a margin of 12%
+to the specification's 4.0 ns, so the macro deck now runs trapezoidal at
+``reltol=3e-4`` with its 200 ps cap. Every other deck keeps its options, and
+the model bench's short transistor read stays at Gear and ``reltol=1e-4``.
 
 March C- controller short of setup time at slow
 -----------------------------------------------

@@ -74,10 +74,11 @@ that covers the case and says whether it exists yet.
      - medium
      - Budget of 175 CPU minutes, and faults aimed at short rows.
      - A timed whole CI run with its core count, in the README. Exists;
-       the CI run of commit 4783ba2 (2026-12-25, 8 cores) took 40.3
-       minutes and 264 CPU minutes, over the CPU budget and the 30
-       minutes aimed at once the model and flow are in (pending
-       ci_time).
+       the CI run of commit be35c89 (2026-12-25, 8 cores) took 50.7
+       minutes and 319 CPU minutes on a machine about 1.6 times slower
+       than that of the earlier runs, over the 45 minutes, the CPU budget
+       and the 30 minutes aimed at once the model and flow are in
+       (pending ci_time).
    * - Supply current under-counted (flip-flops, a 90 fF long-channel
        wordline, 12 half-selected columns discharging in a write).
      - low
@@ -90,8 +91,8 @@ that covers the case and says whether it exists yet.
      - Budget of 3.15 ns from the kit's slow cell tables.
      - macro at slow (access_time) and the model row at slow. Both exist;
        the model's access time at slow lies 1.31% under the transistor
-       figure (model bench of the CI run of commit 4783ba2), and the
-       whole pattern reads 3.50 ns at slow in that run.
+       figure (model bench of the CI run of commit be35c89), and the
+       whole pattern reads 3.52 ns at slow in that run.
 
 Second review
 -------------
@@ -179,8 +180,10 @@ the review. The cases below were checked against those files.
        every corner before CI. reltol stays at 1e-4 wherever the default
        still stops, and the whole run is held to 200 CPU minutes.
      - The trials on 205 ns with reads and on the whole pattern at five
-       corners are in the design notes; the CI run's times are in the
-       README. Exists.
+       corners are in the design notes, with the move of the macro deck to
+       trapezoidal at reltol=3e-4, which was run on the whole pattern at
+       all five corners with both settings before the CI run of be35c89;
+       the CI run's times are in the README. Exists.
    * - Planted-fault examples that miss. A controller whose down elements
        count up misses only an idempotent coupling fault with the aggressor
        above the victim. A finger drawn 10% narrower moves the offset sigma
@@ -204,6 +207,6 @@ the review. The cases below were checked against those files.
        circuit fault grounds the gates of two of them, in the schematic and
        in the layout script, and tm_step_max reads 317.94 ps at slow
        against 250. All three were caught in the whole CI run of commit
-       4783ba2 (2026-12-25), with these figures. The model's replica delay
+       be35c89 (2026-12-25), with these figures. The model's replica delay
        and access time move with the replica fault (README, planted
        faults, from a run of the model bench at slow on a patched copy).
