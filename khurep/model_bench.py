@@ -63,7 +63,7 @@ def run_spice(name, text, folder):
 def testbench(read_cycle):
     """The whole pattern on the model, inputs changed at CLK fall, and the access of every read."""
     cycles = pattern.cycles()
-    words = [pattern.word(address, True) for address in range(64)]
+    words = pattern.initial_words()
     op = ", ".join(f"2'd{OPERATIONS[cycle.op]}" for cycle in cycles)
     address = ", ".join(f"6'd{cycle.address}" for cycle in cycles)
     data = ", ".join(f"4'd{cycle.data}" for cycle in cycles)

@@ -33,6 +33,11 @@ def word(address, complement):
     return data ^ 0xF if complement else data
 
 
+def initial_words():
+    """Every word starts as the complement of its first write, so that pass must flip each bit."""
+    return [word(address, True) for address in range(64)]
+
+
 def writes():
     return [(address, word(address, complement))
             for complement in (False, True) for address in ADDRESSES]

@@ -79,14 +79,9 @@ def signals(cycles):
     return table
 
 
-def initial_words():
-    """Every word starts as the complement of its first write, so that pass must flip each bit."""
-    return [pattern.word(address, True) for address in range(64)]
-
-
 def initial_cells(words=None):
     lines = []
-    for address, value in enumerate(words or initial_words()):
+    for address, value in enumerate(words or pattern.initial_words()):
         row, column = address >> 2, address & 3
         for bit in range(4):
             cell = f"xdut.xarray.xcell_{row}_{4 * bit + column}"
@@ -201,7 +196,7 @@ def model_cycles(read_cycle):
     cycles = pattern.cycles()
     if not 1 <= read_cycle < len(cycles) or cycles[read_cycle].op != "read":
         raise ValueError(f"cycle {read_cycle} of the pattern is not a read")
-    words = initial_words()
+    words = pattern.initial_words()
     output = None
     for cycle in cycles[:read_cycle - 1]:
         if cycle.op == "write":
