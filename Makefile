@@ -90,8 +90,8 @@ crossings: deps draw
 	@for run in slow_cold fast_hot_low fast_hot_high; do echo "== $$run"; cat $(BUILD)/crossings/$$run/spec/table.md; done
 
 # DRAWN CORE
-# The kit's KLayout LVS reads MOS devices only as M cards, so its netlist is the schematic with
-# each sg13_lv device card renamed from X to M, and bitcell_half appended for the replica column.
+# The kit's KLayout LVS reads MOS devices only as M cards and taps only as R cards with their
+# area and perimeter, so kit_lvs_netlist rewrites the schematic's device cards for it.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 CORE_CELLS := sense_amp sae_driver replica_column
@@ -105,9 +105,7 @@ layout: deps draw
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot_core.py
 	@mkdir -p $(BUILD)/lvs
 	@status=0; for cell in $(CORE_CELLS); do \
-	  files=circuits/$$cell.spice; \
-	  if [ $$cell = replica_column ]; then files="$$files circuits/bitcell_half.spice"; fi; \
-	  cat $$files | sed -E 's/;.*$$//; s/^X([^ ]+( [^ ]+){4} sg13_lv_[np]mos )/M\1/' > $(BUILD)/lvs/$$cell.cdl; \
+	  $(PYTHON) -m khurep.kit_lvs_netlist circuits/$$cell.spice --out $(BUILD)/lvs/$$cell.cdl || { status=1; continue; }; \
 	  rm -rf $(BUILD)/lvs/$$cell; \
 	  $(PYTHON) $(KIT_LVS) --layout=$(BUILD)/layout/$$cell.gds --netlist=$(BUILD)/lvs/$$cell.cdl \
 	    --topcell=$$cell --run_dir=$(BUILD)/lvs/$$cell --run_mode=deep > $(BUILD)/lvs/$$cell.log 2>&1; \
