@@ -430,3 +430,75 @@ macro near the 2 uA stretch limit. That cell carries about ten times the
 read current, so the replica segments, the drawn replica column and every
 row that depends on cell current would have to be redone, and the third
 attempt is left for that redesign.
+
+Kit's KLayout LVS: taps and dummies in the schematics
+-----------------------------------------------------
+
+The kit's KLayout LVS deck reported a mismatch on all three drawn cells, and
+``make layout`` exited 1. The deck was right to do so. It extracts every
+ptap1 and ntap1 as a two-terminal device from its rail to the substrate or
+n-well behind it, with the tap's area and perimeter, and it puts every MOS
+body on that substrate or well net. Parallel devices are merged on both
+sides (taps by adding area and perimeter), and a shorted dummy is kept as a
+device. The kit's own schematics carry the taps the same way, and its
+ngspice models define ptap1 and ntap1 as one resistor each, so a schematic
+with taps still simulates.
+
+The three schematics now carry what is drawn:
+
+- sense_amp: the nMOS bodies on ``sub``, the pMOS bodies on ``well``, two
+  ptap1 of 0.5 x 0.5 um, two ntap1 of 1 x 1 um and the two nMOS dummies
+  (2/0.3 um, every terminal on vss) beside the input pair.
+- sae_driver: the bodies on ``sub`` and ``well``, one ptap1 and one ntap1.
+- replica_column: each row of halves has its own well, and the decode,
+  switch and precharge rows another, so the column has eight well nets and
+  one substrate, with 23 ptap1 and 23 ntap1 placed in pairs as the tap cells
+  are. Its halves are ``replica_half``, which copies the three devices of
+  bitcell_half with the bodies on its row's well and the substrate. The
+  array, the benches and the replica path keep bitcell_half with its bodies
+  on the rails, so none of them changed.
+
+The ports are unchanged. Each tap gets the resistance of the kit's ptap1 and
+ntap1 symbols, R = 1 / (w l / 9.8e-10 + 2 (w + l) / 9.8e-4), which is 435.6
+ohm for the ptap1 and 196.0 ohm for the ntap1. ``khurep.kit_lvs_netlist``
+writes the deck's netlist from the schematic, with M cards for the MOS
+devices and R cards with A = w l and P = 2 (w + l) for the taps, as the
+kit's symbols write them for LVS.
+
+After the change (working tree of 2026-12-25 on commit e1a6c66), ``make
+layout`` prints "netlists match" for all three cells and exits 0.
+Removing one ptap1 from the sense amplifier's netlist, or moving one active
+half of the replica column onto the idle row's well, makes the deck fail.
+``signoff run signoff/core.toml --only lvs`` matches all three cells (168,
+8 and 15 devices), ``signoff extract`` writes extracted netlists that are
+byte for byte those of commit e1a6c66, and the planted swapped drain pair
+still fails LVS of the sense amplifier in both tools. The planted fault with
+two active halves grounded was rewritten for the column's new instance
+lines, and on the drawn cells it still misses tm_step_max at slow (317.94 ps,
+``signoff sim signoff/khurep.toml tm_screen --corner slow`` on a patched
+copy of the working tree). The rows of both
+configurations simulate the extracted cells, in which signoff's extraction
+treats taps as wires, so their figures do not move.
+
+The taps, the body nets and the dummies are simulated wherever the
+schematics are. Each bench on the schematics at typ and slow (``signoff sim
+--schematic``, the offset bench with ``--samples 0``), before and after:
+
+===============================  ==========  =========  ===========  ==========
+Figure                           typ before  typ after  slow before  slow after
+===============================  ==========  =========  ===========  ==========
+Replica discharge at TM=00 (ps)  425.29      425.25     714.39       714.33
+Smallest TM step (ps)            50.716      50.708     91.251       91.240
+Largest TM step (ps)             71.332      71.324     129.68       129.66
+SAE driver delay (ps)            153.16      153.29     293.20       293.34
+Offset, no mismatch (mV)         -8.0273     -8.1445    -6.3867      -6.3867
+===============================  ==========  =========  ===========  ==========
+
+Every delay moved by less than 0.2 ps, and the offset at typ by one step of
+its bisection (0.12 mV). In user and system time of ``signoff sim``, one
+corner a run, before and after in turn at a load average of about 5 on 8
+cores, the replica bench took 13.6 and 12.4 s at typ and slow against 11.9
+and 10.8 s before, and the other two benches stayed within 0.35 s of their
+1.6 to 4.4 s. In a schematic run with mismatch the sense amplifier's two
+dummies draw samples of their own, so sampled figures on the schematic can
+differ from earlier runs by the draw alone. We did not run those.
