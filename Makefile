@@ -20,7 +20,7 @@ endef
 
 AT := $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: bench help deps generate typ snm screen crossings draw layout extract bist datasheet test signoff clean
+.PHONY: bench help deps generate typ snm screen crossings draw kit_lvs layout extract bist datasheet test signoff clean
 
 help:
 	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | bench BENCH=march_row CORNER=slow | crossings | test | draw | layout | extract | bist | datasheet"
@@ -101,8 +101,8 @@ draw:
 	$(call need,klayout)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_core.py
 
-layout: deps draw
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot_core.py
+# The kit's KLayout LVS on each drawn cell; make test runs it too.
+kit_lvs: deps draw
 	@mkdir -p $(BUILD)/lvs
 	@status=0; for cell in $(CORE_CELLS); do \
 	  $(PYTHON) -m khurep.kit_lvs_netlist circuits/$$cell.spice --out $(BUILD)/lvs/$$cell.cdl || { status=1; continue; }; \
@@ -115,8 +115,11 @@ layout: deps draw
 	    echo "KLayout LVS $$cell: MISMATCH, see $(BUILD)/lvs/$$cell.log and $(BUILD)/lvs/$$cell/$$cell.lvsdb" >&2; status=1; \
 	  fi; \
 	done; \
-	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(CORE_CELLS),$(BUILD)/layout/$(cell).gds) || status=1; \
 	exit $$status
+
+layout: deps draw kit_lvs
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot_core.py
+	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(CORE_CELLS),$(BUILD)/layout/$(cell).gds)
 
 extract:
 	$(call need,signoff)
@@ -163,7 +166,7 @@ datasheet: deps draw
 	  --layout-rules $(DATASHEET)/layout_rules.txt --out doc/datasheet.md
 
 # TESTS AND SIGN-OFF
-test: deps draw
+test: deps draw kit_lvs
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(call need,iverilog)

@@ -129,7 +129,7 @@ Supply current 132.9 uA at typ.
 
 ```
 make typ       # the write and read pattern on the whole macro at typical
-make test      # draw the core, the tests, then signoff run on every configuration in signoff/
+make test      # draw the core, the tests, the kit's KLayout LVS, then signoff run on every configuration
 make layout    # draw the core, its PNGs, the kit's KLayout LVS and our rule measurement
 make extract   # the extracted netlists of the drawn cells, in build/extracted/
 ```
@@ -147,8 +147,8 @@ the one-row March on transistors at that corner. `make datasheet` writes
 another run's `build/signoff` given as `SIGNOFF_RUN=...`), after short runs
 of the input-stage and bitline waveform benches at their corners.
 
-`make layout` runs the kit's KLayout LVS deck on the three drawn cells and
-exits 0 when all three match. The deck extracts each ptap1 and ntap1 as a
+`make layout` (and `make test`, through `make kit_lvs`) runs the kit's
+KLayout LVS deck on the three drawn cells and fails unless all three match. The deck extracts each ptap1 and ntap1 as a
 device from its rail to the substrate or well behind it and keeps shorted
 dummies, so the three schematics carry their taps, the device bodies on
 those nets and the sense amplifier's two dummies, and `khurep.kit_lvs_netlist`
