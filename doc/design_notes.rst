@@ -116,18 +116,18 @@ The same 205 ns window, each run alone in ngspice, with user times from
 ``/usr/bin/time`` on a machine that other simulations also loaded, and the
 Q crossings of VDD/2 compared with the run at our previous options:
 
-=========================  ============  =====================
-Options                    User time     Q crossings moved by
-=========================  ============  =====================
-Gear, 1e-4, 200 ps cap     384 s         reference
-Gear, 1e-4, 1 ns cap       414 s         -1 to 1 ps
-Gear, 3e-4, 200 ps cap     334 s         5 to 10 ps
-Trap, 1e-4, 200 ps cap     358 s         -3 to -2 ps
-Trap, 2e-4, 1 ns cap       276 s         -1 to 4 ps
-Trap, 3e-4, 200 ps cap     262 s         3 to 7 ps
-Trap, 1e-3, 200 ps cap     231 s         51 to 94 ps
+=========================  ======================  =====================
+Options                    User time               Q crossings moved by
+=========================  ======================  =====================
+Gear, 1e-4, 200 ps cap     384 s                   reference
+Gear, 1e-4, 1 ns cap       414 s                   -1 to 1 ps
+Gear, 3e-4, 200 ps cap     334 s                   5 to 10 ps
+Trap, 1e-4, 200 ps cap     358 s                   -3 to -2 ps
+Trap, 2e-4, 1 ns cap       276 s                   -1 to 4 ps
+Trap, 3e-4, 200 ps cap     262 s                   3 to 7 ps
+Trap, 1e-3, 200 ps cap     231 s                   51 to 94 ps
 Trap, 1e-3, 1 ns cap       stopped at 156.757 ns
-=========================  ============  =====================
+=========================  ======================  =====================
 
 At the default tolerance the steps across a Q edge grew to 120 to 160 ps,
 while the edge itself takes about 90 ps, so the access time of the whole
@@ -147,20 +147,20 @@ ngspice with the corner lines of ``signoff sim``) runs two idle cycles, a write
 of 0xF to address 63, a write of 0 to address 0 and a read of address 63, with
 every other cell at 0. Times are from the CLK pin crossing VDD/2.
 
-=======================================  ========  ========
-Stage                                    Before    After
-=======================================  ========  ========
-CLK pin to clk_int                       0.170 ns  0.172 ns
-Decode tracking delay (clk_int to clk_d) 0.844 ns  0.732 ns
-Enable gate (clk_d to wl_en)             0.249 ns  0.199 ns
-wl_en to wordline at VDD/2               0.219 ns  0.204 ns
-Replica wordline to RBL at VDD/2         1.423 ns  1.172 ns
-RBL to SAE                               0.294 ns  0.287 ns
-Sense amplifier (SAE to outn)            0.178 ns  0.178 ns
-Output latch and Q driver                0.366 ns  0.266 ns
-Read of 1                                3.751 ns  3.216 ns
-Read of 0                                3.709 ns  3.204 ns
-=======================================  ========  ========
+==========================================  ========  ========
+Stage                                       Before    After
+==========================================  ========  ========
+CLK pin to clk_int                          0.170 ns  0.172 ns
+Decode tracking delay (clk_int to clk_d)    0.844 ns  0.732 ns
+Enable gate (clk_d to wl_en)                0.249 ns  0.199 ns
+wl_en to wordline at VDD/2                  0.219 ns  0.204 ns
+Replica wordline to RBL at VDD/2            1.423 ns  1.172 ns
+RBL to SAE                                  0.294 ns  0.287 ns
+Sense amplifier (SAE to outn)               0.178 ns  0.178 ns
+Output latch and Q driver                   0.366 ns  0.266 ns
+Read of 1                                   3.751 ns  3.216 ns
+Read of 0                                   3.709 ns  3.204 ns
+==========================================  ========  ========
 
 The replica discharge was the largest share, so the replica column went to
 eight active cells with every segment doubled, which halves the time taken
