@@ -10,9 +10,10 @@ FIRST_ADDRESS = 0
 LAST_ADDRESS = 3
 OPERATIONS_PER_WORD = 10
 BENCHES = {"march_row": 0, "march_row_late": 200}  # bench name and its bridge delay in ps
-RESET_CYCLES = 3
-SPARE_CYCLES = 2
+RESET_CYCLES = 1
 SETTLE_NS = 2.0
+STOP_AFTER_READ_NS = 0.5
+RELTOL = "3e-3"
 VVP = "march_row.vvp"
 RTL = "$ROOT/rtl/march_cminus.sv"
 FUNCTION_PINS = ["ce", "we"] + [f"a{bit}" for bit in range(6)] + [f"d{bit}" for bit in range(4)] + ["tm0", "tm1"]
@@ -24,12 +25,13 @@ STATUS = ["done"] + [f"fail{bit}" for bit in range(COUNT_BITS)]
 def schedule():
     """Reset release, the time done and the count are read, and the end of the run, in ns."""
     operations = OPERATIONS_PER_WORD * (LAST_ADDRESS - FIRST_ADDRESS + 1)
-    length = RESET_CYCLES + 1 + operations + SPARE_CYCLES + 1
-    rises, falls = gen_macro.timeline(length + 1)
-    # The controller leaves IDLE at the first falling edge after reset, launches one
-    # operation per falling edge and raises done one falling edge after the last.
-    finished = RESET_CYCLES + 1 + operations
-    return rises[RESET_CYCLES] + SETTLE_NS, rises[finished + SPARE_CYCLES], falls[length - 1]
+    # The controller leaves IDLE at the first falling edge after reset and launches one
+    # operation per falling edge. The last read is compared at the falling edge after the
+    # last operation and counted at the next one, where done also settles.
+    counted = RESET_CYCLES + 1 + operations + 1
+    rises, falls = gen_macro.timeline(counted + 1)
+    read_ns = falls[counted] + SETTLE_NS
+    return rises[RESET_CYCLES] + SETTLE_NS, read_ns, read_ns + STOP_AFTER_READ_NS
 
 
 def steps(times_levels):
@@ -137,11 +139,12 @@ def control(delay_ps, read_ns, stop_ns):
         "",
         "* TOLERANCE",
         "* The controller compares Q at the CLK fall after each read, 5 ns after the capturing edge, so this",
-        "* deck runs trapezoidal at the default tolerance, about 2.3 times faster than the project's",
-        "* options. The macro bench runs at reltol=3e-4, since its access time needs the finer steps.",
-        "* Steps are capped at 200 ps, as in the macro bench: with a 500 ps cap the late-bridge deck",
-        "* stopped with \"timestep too small\" at 216.66 ns at typical (design notes).",
-        "option method=trap reltol=1e-3",
+        f"* deck runs trapezoidal at reltol={RELTOL}, which moves the Q edges by about 20 ps against the",
+        "* default tolerance. The macro bench runs at reltol=3e-4, since its access time needs the finer",
+        "* steps. Steps are capped at 200 ps, as in the macro bench: with a 500 ps cap the late-bridge deck",
+        "* stopped with \"timestep too small\" at 216.66 ns at typical (design notes). The operating point",
+        "* skips the plain Newton attempt, which fails on this deck before gmin stepping finds the point.",
+        f"option method=trap reltol={RELTOL} noopiter",
         f"tran 100p {gen_macro.ns(stop_ns)} 0 200p",
         "wrdata march_row.txt v(clk) v(bist_ce) v(q0) v(q1) v(q2) v(q3) v(done)",
         "",
