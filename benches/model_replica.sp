@@ -33,12 +33,15 @@ Cwire_pch_n pch_n vss 15f
 Xreplica_path high rwl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss replica_path
 .ic v(rbl)={vdd} v(seg1)={vdd} v(seg2)={vdd} v(seg3)={vdd}
 .csparam half={vdd/2}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 save rwl rbl sae
 
 * TM 00
+* Later settings are set by alter on the TM sources, because alterparam and reset parse the kit's
+* models again before every run.
 tran 20p 4.5n
 meas tran rbl0 trig v(rwl) val=$&half rise=1 targ v(rbl) val=$&half fall=1
 meas tran sae0 trig v(rwl) val=$&half rise=1 targ v(sae) val=$&half rise=1
@@ -47,8 +50,8 @@ let sae_tm0_ps = sae0 * 1e12
 print rbl_tm0_ps sae_tm0_ps
 
 * TM 01
-alterparam code=1
-reset
+alter vtm0 dc = $&supply
+alter vtm1 dc = 0
 tran 20p 4.5n
 meas tran rbl1 trig v(rwl) val=$&half rise=1 targ v(rbl) val=$&half fall=1
 meas tran sae1 trig v(rwl) val=$&half rise=1 targ v(sae) val=$&half rise=1
@@ -57,8 +60,8 @@ let sae_tm1_ps = sae1 * 1e12
 print rbl_tm1_ps sae_tm1_ps
 
 * TM 10
-alterparam code=2
-reset
+alter vtm0 dc = 0
+alter vtm1 dc = $&supply
 tran 20p 4.5n
 meas tran rbl2 trig v(rwl) val=$&half rise=1 targ v(rbl) val=$&half fall=1
 meas tran sae2 trig v(rwl) val=$&half rise=1 targ v(sae) val=$&half rise=1
@@ -67,8 +70,8 @@ let sae_tm2_ps = sae2 * 1e12
 print rbl_tm2_ps sae_tm2_ps
 
 * TM 11
-alterparam code=3
-reset
+alter vtm0 dc = $&supply
+alter vtm1 dc = $&supply
 tran 20p 4.5n
 meas tran rbl3 trig v(rwl) val=$&half rise=1 targ v(rbl) val=$&half fall=1
 meas tran sae3 trig v(rwl) val=$&half rise=1 targ v(sae) val=$&half rise=1

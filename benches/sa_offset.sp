@@ -62,21 +62,28 @@ Cwire_outn outn 0 3f
 Cload_q q 0 10f
 
 .ic v(xlatch.state)=0 v(xlatch.state_b)={vdd}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 
 * ENDS OF THE RANGE
 * A decision is read 700 ps after sae, when the losing output is near ground and the other near vdd.
+* The read levels are set by alter, because alterparam and reset parse the kit's models again
+* before every step, which took 40% of the run.
 set low = -0.06
 set high = 0.06
-alterparam diff = $low
-reset
+let level_p = supply - 0.15 + $low / 2
+let level_n = supply - 0.15 - $low / 2
+alter vlevel_p dc = $&level_p
+alter vlevel_n dc = $&level_n
 tran 10p 1.6n
 let low_ok = (v(outp)[length(v(outp)) - 1] lt v(vdd)[0] / 2) & (v(outn)[length(v(outn)) - 1] gt v(vdd)[0] / 2)
 set low_ok = "$&low_ok"
-alterparam diff = $high
-reset
+let level_p = supply - 0.15 + $high / 2
+let level_n = supply - 0.15 - $high / 2
+alter vlevel_p dc = $&level_p
+alter vlevel_n dc = $&level_n
 tran 10p 1.6n
 let high_ok = (v(outn)[length(v(outn)) - 1] lt v(vdd)[0] / 2) & (v(outp)[length(v(outp)) - 1] gt v(vdd)[0] / 2)
 
@@ -86,8 +93,10 @@ if high_ok & $low_ok
   repeat 10
     let middle = ($low + $high) / 2
     set middle = "$&middle"
-    alterparam diff = $middle
-    reset
+    let level_p = supply - 0.15 + $middle / 2
+    let level_n = supply - 0.15 - $middle / 2
+    alter vlevel_p dc = $&level_p
+    alter vlevel_n dc = $&level_n
     tran 10p 1.6n
     let outn_wins = v(outn)[length(v(outn)) - 1] lt v(outp)[length(v(outp)) - 1]
     if outn_wins
