@@ -133,11 +133,21 @@ Cwire_q q vss 10f
 .ic v(xgroup.xlatch.state)=0 v(xgroup.xlatch.state_b)={vdd}
 .ic v(rbl)={vdd} v(seg1)={vdd} v(seg2)={vdd} v(seg3)={vdd}
 .csparam half={vdd/2}
+.csparam sae_done={0.8*vdd}
 .csparam code={tm}
 
 .control
 set num_threads=1
 save sae xgroup.rd xgroup.rdb q wl rwl
+
+* RUN
+* The operating point skips the plain Newton attempt, which fails on this deck before gmin
+* stepping finds the point.
+option noopiter
+* With TM=00 nothing after the enable is measured, so the run stops once sae is past 80% of vdd.
+if code eq 0
+  stop when v(sae) > $&sae_done
+end
 tran 20p 9n
 
 * DIFFERENTIAL AT ENABLE
