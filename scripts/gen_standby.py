@@ -15,6 +15,7 @@ CYCLES = [Cycle("idle", 0, 0), Cycle("idle", 0, 0), Cycle("write", 0, 0b0101),
 STOPPED_NS = 1100.0
 WINDOW_NS = 100.0
 SETTLED_NS = 5.0      # the window ends this long before CLK starts again
+STEP_CAP_NS = 10.0
 
 # After the standby window, two reads whose words differ in every bit: the word written
 # before standby, and address 4, which holds the complement from the start.
@@ -75,7 +76,13 @@ def deck():
         "set num_threads=1",
         "set storage_nodes = ( " + gen_macro.join_points(storage_nodes()) + " )",
         "save i(vdd) v(vdd) v(q0) v(q1) v(q2) v(q3) $storage_nodes",
-        f"tran 100p {stop_ns:g}n 0 2n",
+        "",
+        "* TOLERANCE",
+        "* The figures are levels and a mean current in a still window, so this deck runs trapezoidal at",
+        "* the default tolerance. Steps are capped at 10 ns for the stopped window, and the edges set them",
+        "* elsewhere.",
+        "option method=trap reltol=1e-3",
+        f"tran 100p {stop_ns:g}n 0 {STEP_CAP_NS:g}n",
         f"meas tran current avg i(vdd) from={settled_ns - WINDOW_NS:g}n to={settled_ns:g}n",
         "let i_leak_ua = -current * 1e6",
         f"meas tran supply find v(vdd) at={settled_ns:g}n",
