@@ -126,6 +126,10 @@ Cclk_flops clk_int vss 24f
 .control
 set num_threads=1
 save wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+
+* TOLERANCE
+* The figure is a count of wordline levels, so this bench runs trapezoidal at the default tolerance.
+option method=trap reltol=1e-3
 tran 100p 170n 0 200p
 
 * SELECTION
