@@ -139,7 +139,7 @@ def control(delay_ps, read_ns, stop_ns):
         "",
         "* TOLERANCE",
         "* The controller compares Q at the CLK fall after each read, 5 ns after the capturing edge, so this",
-        f"* deck runs trapezoidal at reltol={RELTOL}, which moves the Q edges by about 20 ps against the",
+        f"* deck runs trapezoidal at reltol={RELTOL}, which moves the latest Q edge by 30 to 50 ps against the",
         "* default tolerance. The macro bench runs at reltol=3e-4, since its access time needs the finer",
         "* steps. Steps are capped at 200 ps, as in the macro bench: with a 500 ps cap the late-bridge deck",
         "* stopped with \"timestep too small\" at 216.66 ns at typical (design notes). The operating point",
