@@ -430,3 +430,151 @@ macro near the 2 uA stretch limit. That cell carries about ten times the
 read current, so the replica segments, the drawn replica column and every
 row that depends on cell current would have to be redone, and the third
 attempt is left for that redesign.
+
+Run time of the March, bitline and block benches
+------------------------------------------------
+
+We looked at where the CPU time of the March decks and of the short benches
+goes, with the decks of ``signoff sim`` run standalone under
+``/usr/bin/time`` and with ``rusage all`` (2026-12-25, working tree of that
+date on commit e1a6c66). Five to eight ngspice runs shared the 8 cores
+throughout, three of them ours, so single times carry a few percent of load
+noise; time points and iterations do not.
+
+The March decks spend their time on the macro's own activity after every
+CLK edge. At typical, march_row takes 120 time points a cycle in reset and
+160 to 195 a cycle once every cycle is a read or a write, 16.9 a ns over
+the run, about the 17.7 a ns of the macro deck at fast in the run of the
+entry on trapezoidal integration. A ns of the March deck took 1.5 CPU
+seconds here, against 2.2 for the macro deck in that run, so the March is
+not dearer per ns than the macro once both are timed alone. The timing block's delay chain and the
+precharge move for about 0.9 ns after each edge, and the steps there are
+10 to 40 ps. The d_cosim bridges add about eight points at each CLK fall,
+where the controller's events arrive 1 ps apart. march_row_late takes 11%
+more points than march_row, mostly in a second burst 0.25 to 0.5 ns after
+each CLK fall, where the controller, clocked 200 ps late, changes the BIST
+pins. A fifth of all steps were rejected, and the
+operating point took about 40 s, most of it in gmin stepping after a failed
+plain Newton attempt.
+
+Two looser tolerances were tried on the first 120 ns of march_row at
+typical, standalone:
+
+====================  ========  =========  ===========  ==========  ===========
+Options               CPU (s)   Tran (s)   Points       Iterations  Q edge moved
+====================  ========  =========  ===========  ==========  ===========
+trap, reltol=1e-3     189.4     147.5      1794         8091        (reference)
+trap, reltol=2e-3     166.7     123.3      1502         6803        8.5 ps
+trap, reltol=3e-3     159.7     114.4      1347         6052        18.5 ps
+====================  ========  =========  ===========  ==========  ===========
+
+On a run to 1 ns, ``noopiter`` took the operating point from 386 to 285
+iterations and from 43.7 to 30.7 CPU seconds. Both March decks now run
+trapezoidal at ``reltol=3e-3`` with ``noopiter`` and the 200 ps cap. Reset
+now lasts one cycle instead of three. The count is read 2 ns after the
+falling edge that counts the last read, where it was read 5 ns after it,
+and the run ends 0.5 ns later instead of 5 ns, so a run is 442.5 ns instead
+of 470 ns. The March itself, its 40 operations on four words at 100 MHz
+through the BIST pins, its bridges and both bridge delays are unchanged.
+Each deck was run once before and once after the change, at typical and at
+slow, 0.95 V and -40 C (the latest Q edge is the latest VDD/2 crossing of Q
+after its CLK rise, with the CLK fall 5 ns after the rise):
+
+==============  ===================  =========  ===========  =============  =====  ==================
+Deck            Corner               CPU (s)    Points       Iterations     fails  Latest Q edge (ns)
+==============  ===================  =========  ===========  =============  =====  ==================
+march_row       typ                  716 / 507  7930 / 5414  38102 / 26557  0 / 0  2.178 / 2.210
+march_row_late  typ                  774 / 577  8814 / 6201  41384 / 29423  0 / 0  2.176 / 2.204
+march_row       slow, 0.95 V, -40 C  756 / 475  6939 / 4710  35892 / 25821  0 / 0  4.136 / 4.185
+march_row_late  slow, 0.95 V, -40 C  818 / 552  7758 / 5433  38971 / 28020  0 / 0  4.135 / 4.181
+==============  ===================  =========  ===========  =============  =====  ==================
+
+No run reported a time reversal, and the late clock copy trailed CLK by
+196.7 / 197.6 ps at typical and 195.3 / 197.8 ps at slow. The four runs
+took 51.1 CPU minutes before and 35.2 after.
+
+The bitline bench spends about 2.8 s of a run parsing the kit's models and
+its deck, about 1.7 s on the operating point (again gmin stepping after a
+failed plain Newton attempt) and the rest on the transient, where the 20 ps
+cap sets most steps. The cap stays, since the trial recorded with the bitline
+entries moved bl_diff. At TM=00 nothing after the enable is measured, so the
+run now stops once sae is past 80% of vdd (``stop when``), and it skips the
+plain Newton attempt. The waveform deck keeps the whole read, and a run with
+another TM setting still reaches 9 ns for its read result. Before and after,
+standalone, one run at each corner without mismatch:
+
+======  ===========  =========  ===========  =================
+Corner  CPU (s)      Points     Iterations   bl_diff_mv
+======  ===========  =========  ===========  =================
+typ     13.9 / 12.4  587 / 519  2287 / 1906  227.246 / 227.246
+slow    12.4 / 12.4  542 / 531  2019 / 1867  206.221 / 206.221
+fast    14.7 / 12.2  631 / 535  2494 / 2047  247.589 / 247.589
+sf      12.2 / 10.5  573 / 513  2236 / 1888  204.917 / 204.917
+fs      11.1 / 10.7  554 / 518  2093 / 1830  214.964 / 214.964
+======  ===========  =========  ===========  =================
+
+Every figure came out the same to the last printed digit. At slow the
+enable comes late and the stop saves little. The 20-sample mismatch run at
+sf (``signoff sim signoff/khurep.toml bitline --corner sf -j 2``, 21 runs with
+the nominal one) again gave 194.5442 mV at sample 17 as its worst, and took
+297.7 CPU seconds before and 263.5 after, signoff's own work included.
+
+The offset bench set each bisection step with ``alterparam`` and
+``reset``, and every reset parsed the kit's models and the deck again, which
+took about 40% of a run. The read levels are now set by ``alter`` on their
+two sources, and the replica bench of the model sets its TM inputs the same
+way. At typical over 30 samples (``signoff sim signoff/khurep.toml sa_offset``)
+every sample gave the same offset as before, the sigma stayed 5.400898 mV,
+and the whole command took 116.1 CPU seconds before and 76.1 after. The
+model bench at typical (``signoff sim signoff/khurep.toml model``) gave the
+same figures but one: sense_offset_mv moved from -0.41 to -0.29 mV, one
+step of the bisection. Without a reset each operating point starts from the
+last solution, which is the likely cause, though we did not trace it.
+access_error_pct stayed 1.614. The block decks of the
+model bench, standalone at typical, before and after:
+
+==============================  =============  ===================================
+Deck                            CPU (s)        Figures
+==============================  =============  ===================================
+sa_offset, one mismatch sample  5.38 / 3.11    offset_mv 1.34766 / 1.34766
+sa_offset in the model bench    3.16 / 2.11    sense_offset_mv -0.41016 / -0.29297
+model_replica                   8.03 / 6.28    replica_tm0_ps to tm3_ps unchanged
+model_decode (unchanged)        6.44 / 6.93
+model_read (unchanged)          19.55 / 17.98
+==============================  =============  ===================================
+
+The model bench took 146.3 CPU seconds before and 145.4 after at typical.
+Its block decks take about 37 of those, and the rest goes to the whole-macro
+read of model_macro and to signoff's own work. model_read sets its stored
+value through ``.ic`` and keeps its ``reset``.
+
+The standby bench (fast, 1.32 V, 105 C) spent 540 of its 2297 time points
+in the 1.1 us window with CLK stopped, at its 2 ns cap, and the rest in the
+nine clocked cycles around it at the project's Gear and ``reltol=1e-4``.
+Trials on its deck, standalone:
+
+====================================  =======  ======  ==========  =========
+Options                               CPU (s)  Points  Iterations  i_leak_ua
+====================================  =======  ======  ==========  =========
+Gear, reltol=1e-4, 2 ns cap (before)  232.6    2297    10204       7.61753
+Gear, reltol=1e-4, 10 ns cap          194.6    1858    9402        7.61752
+trap, reltol=1e-3, 2 ns cap           130.8    1166    5019        7.61741
+trap, reltol=1e-3, 10 ns cap (now)    114.0    732     4025        7.61742
+====================================  =======  ======  ==========  =========
+
+Every trial gave nodes_off_rail = 0 and read_errors = 0, and the current
+moved by 0.002% at most. Its figures are levels and a mean current in a
+still window, so the deck now runs trapezoidal at the default tolerance
+with a 10 ns cap. ``signoff sim signoff/khurep.toml standby`` on the
+committed deck gave 7.61742 uA, 0 and 0.
+
+The decode bench ran at the project's Gear and ``reltol=1e-4``, and its
+figure is a count of wordline levels. Trapezoidal at the default tolerance
+took a standalone run at typical from 83.5 to 37.8 CPU seconds (3591 to
+1587 time points) with 0 wrong wordlines, and the same deck with the
+planted row merge of the decoder patched into its cells counted 2, as
+before. The deck now runs so, and ``signoff sim signoff/khurep.toml decode``
+gave 0 at typical.
+
+The snm bench takes 0.66 CPU seconds in ngspice a run at typical, so there
+was nothing to cut in its deck.
