@@ -491,7 +491,10 @@ march_row_late  slow, 0.95 V, -40 C  818 / 552  7758 / 5433  38971 / 28020  0 / 
 
 No run reported a time reversal, and the late clock copy trailed CLK by
 196.7 / 197.6 ps at typical and 195.3 / 197.8 ps at slow. The four runs
-took 51.1 CPU minutes before and 35.2 after.
+took 51.1 CPU minutes before and 35.2 after. The committed decks then gave
+fails = 0 on all four rows, with no time reversal, in ``signoff sim
+signoff/khurep.toml march_row march_row_late -j 3`` (38.1 CPU minutes for
+the command, signoff's own work included).
 
 The bitline bench spends about 2.8 s of a run parsing the kit's models and
 its deck, about 1.7 s on the operating point (again gmin stepping after a
