@@ -384,6 +384,131 @@ to the specification's 4.0 ns, so the macro deck now runs trapezoidal at
 ``reltol=3e-4`` with its 200 ps cap. Every other deck keeps its options, and
 the model bench's short transistor read stays at Gear and ``reltol=1e-4``.
 
+Macro bench run time: Newton tolerances and time points
+-------------------------------------------------------
+
+To fit a whole CI run in 200 CPU minutes, the macro bench should come down
+to about 10 to 12 CPU minutes a run (see the run time of the whole CI run
+above). We screened options on the first 315 ns of the pattern (idle
+cycles, writes and 10 reads), on the decks of ``signoff sim ... macro``
+run standalone with ``rusage`` at typ and slow, on top of trapezoidal
+integration at ``reltol=3e-4`` with the 200 ps cap (working tree of
+2026-12-25 on commit e1a6c66). Seven to eight ngspice runs shared the 8 cores
+throughout, and two runs with the same counts (abstol and vntol, with and
+without rshunt) took 372 s and 409 s of analysis, so the counts are the
+figures to compare. Access is the worst
+read of the window, and the shift is that of every Q crossing against the
+run at today's options.
+
+=====================================  =======  ======  ========  ==========  =======  ================
+Options added (corner)                 Points   Reject  Newton    Analysis    Access   Crossings moved
+=====================================  =======  ======  ========  ==========  =======  ================
+none, today's deck (typ)               5173     919     21456     419 s       2.0994   reference
+none, today's deck (slow)              4716     817     19582     383 s       3.5191   reference
+abstol=1e-10 vntol=1e-4 (typ)          5159     915     19715     372 s       2.1003   -0.2 to 3.5 ps
+abstol=1e-10 vntol=1e-4 (slow)         4712     813     18367     357 s       3.5191   -1.0 to 2.7 ps
+same, reltol=1e-3 trtol=2.1 (typ)      5159     920     19171     367 s       2.0999   -0.8 to 3.0 ps
+same, reltol=1e-3 trtol=2.1 (slow)     4708     812     17831     346 s       3.5189   -5.9 to 1.9 ps
+same, reltol=6e-4 trtol=3.5 (typ)      5155     917     19512     391 s       2.1008   -0.2 to 5.6 ps
+chgtol=1e-13 (typ)                     2747     161     14964     294 s       2.2016   100 to 108 ps
+abstol/vntol, trtol=10 (typ)           4606     797     18184     369 s       2.1266   8 to 31 ps
+abstol/vntol, 400 ps cap (typ)         4746     959     19199     379 s       2.1083   4 to 12 ps
+abstol/vntol, xmu=0.4 (typ)            5017     853     19879     382 s       2.0779   -45 to -18 ps
+abstol/vntol, rshunt=1e12 (typ)        5165     920     19724     409 s       2.1003   -3.4 to 3.5 ps
+=====================================  =======  ======  ========  ==========  =======  ================
+
+Every run read the window back with no error. Two more runs stopped with
+"timestep too small": ``abstol=1e-9 vntol=1e-3`` at 216.776 ns (on done_n)
+and Gear at ``reltol=3e-4`` with abstol and vntol at 296.62 ns (on clk_int). The truncation
+tolerances cut time points but move the access time at once: ``chgtol``
+sets the charge floor of the truncation estimate for every small device, so
+ten times that floor halves the points and delays Q by 0.1 ns, and
+``trtol=10`` alone costs 27 ps at typical, against a budget of 21 ps (1%)
+there and 12 ps left at slow. A looser ``abstol`` and ``vntol`` only touch
+the Newton test on small currents and on nodes near ground, and save 8% of
+the iterations at typ and 6% at slow with the crossings within 3.5 ps.
+Loosening the Newton test further gains little: ``reltol=1e-3`` with
+``trtol`` lowered to keep the truncation limit saves another 3%, and
+``vntol=1e-3`` stopped the run. Newton takes 3.7 to 3.9 iterations a time
+point in every run, so the count of iterations follows the count of points.
+
+Where the points go. At typ a cycle takes about 137 accepted points and 30
+rejected ones: about 40 in the 1.3 ns after the CLK rise (input flip-flops,
+decoders, the tracking chain, wordline, replica bitline), 13 in the read
+from 1.7 to 2.8 ns, 39 around the CLK fall and 30 at the 200 ps cap in the
+quiet part. The CLK fall has four breakpoints within 150 ps, the clock's
+own edge and the inputs' edge, which starts at the fall and takes 100 ps,
+and ngspice cuts the step to a tenth after each one. With the inputs' edge
+centred on the clock's (same 100 ps edge, 50 ps earlier), the accepted
+points fell by 4.5% (4052 against 4244 with abstol and vntol), but the
+rejected ones rose by 12% (1024 against 915) and the iterations stayed at
+19660, so the bench keeps its edges.
+
+A run that saved every node (typ, 0 to 136 ns) shows the trapezoidal ringing
+of stiff nodes: the keeper nodes of the 14 input flip-flops (mf up to 19 mV,
+sf up to 6 mV from step to step) and their local clocks clkb and clki
+(about 1 mV), together with the internal gate nodes of their devices,
+alternate in sign at every step and decay by about 1% a step, through the
+whole quiet part of the cycle. Each breakpoint ends the ringing, since the
+step after it is backward Euler. Extra breakpoints from a source of no load
+(two or six a cycle, placed after the edges) cost more points than they
+saved (5385 and 5667 points, 20341 and 21085 iterations), and ``xmu=0.4``
+damps it but moves the crossings by up to 45 ps. Damping the keeper nodes
+in the circuit would mean loading them, so the flip-flop was left as it is.
+
+The operating point. Every corner falls back from the plain Newton solve
+(100 iterations) to dynamic gmin stepping. ``noopiter`` goes to the stepping
+at once and gives the same point to the last printed digit of all 1202
+nodes, with 243 in place of 344 iterations, 24.7 s in place of 38.2 s of
+analysis at typ. ``gminsteps=10`` failed both the older gmin stepping and
+source stepping and took 129 s.
+
+The macro deck now adds ``abstol=1e-10 vntol=1e-4 noopiter`` to trapezoidal
+at ``reltol=3e-4`` with the 200 ps cap. The whole pattern at every corner
+(``signoff sim --out build/h/... signoff/khurep.toml macro --corner C``, one
+corner a run, today's deck and the new one each under ``/usr/bin/time``,
+2026-12-25, today's deck from commit e1a6c66 and the new one from commit
+0c025d1, seven to eight simulations on the 8 cores throughout):
+
+======  ========  ========  ===============  =======================  =======
+Corner  CPU old   CPU new   Points old/new   Access new (Gear 1e-4)   Errors
+======  ========  ========  ===============  =======================  =======
+typ     1135 s    1148 s    11993 / 11983    2.1003 ns (+0.10%)       0
+slow    1040 s    971 s     11016 / 11022    3.5219 ns (+0.67%)       0
+fast    1304 s    1075 s    12591 / 12602    1.3661 ns (+0.47%)       0
+sf      1194 s    999 s     11400 / 11403    2.3492 ns (+0.67%)       0
+fs      1128 s    971 s     11107 / 11104    2.8698 ns (+0.33%)       0
+======  ========  ========  ===============  =======================  =======
+
+No run met "timestep too small". The supply current at typ is 132.95 uA
+(132.94 uA before), and the old deck read 2.1034, 3.5219, 1.3654, 2.3494 and
+2.8711 ns. Points are the accepted ones, the rows of ``macro.txt``.
+
+The two decks at typ, run side by side standalone with ``rusage`` under the
+same load, give the counts: 14690 points (2697 rejected) and 62106
+iterations before, 14672 points (2689 rejected) and 57391 iterations after,
+in 1105 against 1012 CPU seconds (8% less), with the same access time and
+current as in the table.
+
+The five runs took 86 CPU minutes against 97, about 11% less, well short of
+10 to 12 minutes a run. Today's deck here took 17 to 22 CPU minutes a run,
+against about 23 in the CI run. What remains is device evaluation at 3.7 to 3.9 Newton iterations for each of about 140
+points a cycle, and every option that cuts the points moves the access
+time.
+
+The model bench's short transistor read keeps Gear at ``reltol=1e-4`` and
+adds ``noopiter`` alone: at slow it read 3.5029 ns
+before and after, with the same operating point, in 91.4 s of analysis
+against 102.8 s (with abstol and vntol as well, 3.5034 ns and 88.9 s, so
+those stay out). These runs put the deck on the slow header and cells of the
+macro run, standalone with ``rusage``.
+
+The clock-high deck (Gear at ``reltol=1e-4`` with a 10 ns cap) takes the
+same three options. At fs, standalone on the fs header and cells of the
+macro run with ``rusage``, both decks read back with errors = 0 (2.8656 ns
+before, 2.8654 ns after) at 2.476 uA, with 6240 points each, 16548
+iterations against 16940 and 321 CPU seconds against 335.
+
 March C- controller short of setup time at slow
 -----------------------------------------------
 
