@@ -44,7 +44,11 @@ def writes():
 
 
 def cycles():
-    """Idle cycles, then write and read slots in turn, each read four writes late."""
+    """Idle cycles, then write and read slots in turn, each read four writes late.
+
+    The first four slots hold a write alone and the last four a read alone, so no access
+    cycle of the pattern is idle.
+    """
     sequence = [Cycle("idle", 0, 0)] * IDLE_CYCLES
     stored = {}
     written = writes()
@@ -53,14 +57,15 @@ def cycles():
             address, data = written[slot]
             stored[address] = data
             sequence.append(Cycle("write", address, data))
-        else:
-            sequence.append(Cycle("idle", 0, 0))
         if slot >= READ_LAG:
             address, _ = written[slot - READ_LAG]
             sequence.append(Cycle("read", address, stored[address]))
-        else:
-            sequence.append(Cycle("idle", 0, 0))
     return sequence
+
+
+def first_read(address):
+    """Index of the first cycle that reads address."""
+    return next(index for index, cycle in enumerate(cycles()) if cycle.op == "read" and cycle.address == address)
 
 
 def edge_ns(index):

@@ -14,7 +14,8 @@ COMMON = "macro_common.spice"
 # The slowest read of the pattern at slow, which the model bench runs alone: the read of address
 # 46 (0101) took 3.4939 ns, and all 38 reads lay between 3.4796 and 3.4939 ns (the macro deck at
 # slow in standalone ngspice with signoff's header and extracted cells, 2026-12-24).
-SLOWEST_READ_CYCLE = 43
+SLOWEST_READ_CYCLE = pattern.first_read(46)
+
 
 # The plain Newton solve of the operating point never converges on the whole macro, and the
 # gmin stepping after it finds the same point, so noopiter goes straight to the stepping.
