@@ -148,7 +148,9 @@ option noopiter
 if code eq 0
   stop when v(sae) > $&sae_done
 end
-tran 20p 9n
+* Steps are capped at 50 ps, not at the 20 ps print step: 12% less CPU, and bl_diff moves by
+* 0.3 to 0.8 mV at the five corners (design notes).
+tran 20p 9n 0 50p
 
 * DIFFERENTIAL AT ENABLE
 meas tran rd_sae find v(xgroup.rd) when v(sae)=$&half rise=1 td=6.5n

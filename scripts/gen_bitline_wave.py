@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 SAVE = "save sae xgroup.rd xgroup.rdb q wl rwl\n"
-TRAN = "tran 20p 9n\n"
+TRAN = "tran 20p 9n 0 50p\n"
 STOP = ("* With TM=00 nothing after the enable is measured, so the run stops once sae is past 80% of vdd.\n"
         "if code eq 0\n  stop when v(sae) > $&sae_done\nend\n")
 WAVES = ("set wr_singlescale\nset wr_vecnames\n"
