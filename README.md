@@ -229,7 +229,7 @@ slope, the amplifier and the output stage (`benches/model_read.sp`), and the
 offset bench `benches/sa_offset.sp` without mismatch. `khurep/model_parameters.py`
 checks those figures (units, ranges and the order between them) and writes
 the model's figure file. The bench then runs the slowest read of the macro
-pattern (cycle 43, address 46) on the whole transistor macro for 25 ns,
+pattern (cycle 39, address 46) on the whole transistor macro for 25 ns,
 with the array and the output latches set by `.ic`, and the same pattern
 on the model in Icarus, and prints `access_error_pct`. Nothing is taken
 from another bench's run.
