@@ -778,3 +778,48 @@ gave 0 at typical.
 
 The snm bench takes 0.66 CPU seconds in ngspice a run at typical, so there
 was nothing to cut in its deck.
+
+Run time: idle cycles, the clock-high holds and the bitline cap
+---------------------------------------------------------------
+
+The two trials above left the macro bench near 17 to 20 CPU minutes a run,
+because its time points follow the circuit's own activity in every cycle.
+This third attempt cut cycles and steps where nothing is measured. Each
+change was run once at one corner with ``signoff sim`` (2026-12-25, working
+tree of that date), with two to six other simulations on the 8 cores.
+
+- The macro pattern had ten idle cycles: the two at the start, four empty
+  read slots before the first read and four empty write slots after the last
+  write. The first four slots now hold a write alone and the last four a read
+  alone, so the pattern keeps every write, every read, their order and the
+  read lag, and takes 78 cycles (785 ns) instead of 86. At slow the whole
+  pattern read back with no error in 10175 accepted time points against
+  11022, with the access time unchanged at 3.5219 ns. The supply current at
+  slow rose from 114.59 to 122.96 uA, since no idle cycle is left in its
+  average. The run took 1003 CPU seconds against 971 s for the unpacked deck
+  in the trial above, under a different load, so the points are the figure
+  to compare. The model bench's read of address 46 is now cycle 39 of the
+  pattern, with the same write before it.
+- The clock-high deck ran Gear at ``reltol=1e-4`` with a 10 ns cap through
+  its two 20 us holds. At fs, with errors = 0 in every run, it took 343 CPU
+  seconds, 273 s trapezoidal at ``reltol=3e-4`` and 156 s trapezoidal with a
+  50 ns cap. Its figure is a count, and the access time it prints moved from
+  2.8654 to 2.8772 ns, so the deck now runs trapezoidal with the 50 ns cap.
+- The bitline bench's ``tran 20p 9n`` capped every step at the 20 ps print
+  step. With a 50 ps cap the five corners without mismatch took 56.4 CPU
+  seconds against 63.9 s, and bl_diff moved from 227.25, 206.22, 247.59,
+  204.92 and 214.96 mV to 226.70, 205.88, 246.78, 204.23 and 214.34 mV
+  (typ, slow, fast, sf, fs), 0.8 mV at the most. The 20 mismatch samples at
+  sf gave 193.64 mV at the worst (sample 17, 194.54 mV before) in 225.5 CPU
+  seconds. The deck and its waveform copy now cap steps at 50 ps.
+- The model bench's whole-macro read ran Gear at ``reltol=1e-4``. With the
+  macro bench's trapezoidal integration and Newton options it read 2.1009
+  ns at typ (2.1009 with Gear) and 3.5229 ns at slow (3.5029), so the model
+  row gives 1.615% and 1.871% (1.614% and 1.311%), and the bench took 99 CPU
+  seconds a corner against 131 s at slow before. The deck now repeats the
+  macro bench's integration, whose read it stands for.
+- The macro bench's Newton options on the March decks, on top of their
+  ``reltol=3e-3``, gave fails = 0 at slow, 0.95 V and -40 C for both bridge
+  delays in 1037 CPU seconds for the two runs, against 1027 s before, so
+  they gained nothing and were not kept: at that ``reltol`` the voltage and
+  current floors no longer decide the Newton test.
