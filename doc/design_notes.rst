@@ -823,3 +823,11 @@ tree of that date), with two to six other simulations on the 8 cores.
   delays in 1037 CPU seconds for the two runs, against 1027 s before, so
   they gained nothing and were not kept: at that ``reltol`` the voltage and
   current floors no longer decide the Newton test.
+
+The three attempts together ran whole in the CI run of commit 673af6a
+(2026-12-25, clean clone, 8 cores, nothing else running): 27.6 minutes and
+170.4 CPU minutes, against 42 minutes and 262 CPU minutes for commit
+e1a6c66 on the same machine, with SIGNOFF PASS for both configurations. The
+five macro runs took 83.6 CPU minutes, the four March runs 36.6, the
+bitline runs 18.3, the model bench 8.1 and the offset runs 6.1 (README, run
+times).

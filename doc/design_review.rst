@@ -60,8 +60,9 @@ that covers the case and says whether it exists yet.
      - medium
      - The controller launches on the falling edge of CLK, and every bench
        changes inputs at the falling edge.
-     - march_row with bridge delays of 0 and 200 ps. Exists; at slow, sf
-       and fs it gives no value yet (pending march_row_corners).
+     - march_row with bridge delays of 0 and 200 ps. Exists; both pass at
+       typ and at slow, 0.95 V and -40 C in the CI run of commit 673af6a,
+       and passed at every corner on the decks of 2026-12-24 (README).
    * - A cut TM segment floats, and on the return to TM=00 charge sharing
        pulls RBL near the trip, so SAE fires before the wordline.
      - low
@@ -74,24 +75,24 @@ that covers the case and says whether it exists yet.
      - medium
      - Budget of 175 CPU minutes, and faults aimed at short rows.
      - A timed whole CI run with its core count, in the README. Exists;
-       the CI run of commit be35c89 (2026-12-25, 8 cores) took 50.7
-       minutes and 319 CPU minutes on a machine about 1.6 times slower
-       than that of the earlier runs, over the 45 minutes, the CPU budget
-       and the 30 minutes aimed at once the model and flow are in
-       (pending ci_time).
+       the CI run of commit 673af6a (2026-12-25, 8 cores) took 27.6
+       minutes and 170.4 CPU minutes, within the 35 minutes and 200 CPU
+       minutes that a 2-core machine needs for CI's 120 minutes (the run
+       of be35c89 took 50.7 and 319).
    * - Supply current under-counted (flip-flops, a 90 fF long-channel
        wordline, 12 half-selected columns discharging in a write).
      - low
      - Budget of 1.80 pJ a cycle (150 uA). A self-timed write wordline end
        follows if the macro shows more than 170 uA.
-     - macro at typical (supply_current). Exists; 124.6 uA, so the
-       self-timed write wordline end was not needed.
+     - macro at typical (supply_current). Exists; 142.7 uA with every
+       cycle after the first two an access (CI run of commit 673af6a), so
+       the self-timed write wordline end was not needed.
    * - Access budget at slow about 0.7 ns short.
      - low
      - Budget of 3.15 ns from the kit's slow cell tables.
      - macro at slow (access_time) and the model row at slow. Both exist;
-       the model's access time at slow lies 1.31% under the transistor
-       figure (model bench of the CI run of commit be35c89), and the
+       the model's access time at slow lies 1.87% under the transistor
+       figure (model bench of the CI run of commit 673af6a), and the
        whole pattern reads 3.52 ns at slow in that run.
 
 Second review
