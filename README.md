@@ -196,9 +196,9 @@ The rows of core.toml on each block alone, on the extracted cells, from the whol
 
 Our own measurement of two kit rules on the drawn cells (`python3 -m
 khurep.layout_rules`, run by `make layout` and `make datasheet`; these
-figures from `make datasheet` of 2026-12-25 08:53 UTC on commit be35c89,
-with the documentation changes of the next commit not yet committed); the
-kit's DRC in core.toml stays the verdict.
+figures from `make datasheet` of 2026-12-25 15:31 UTC on commit 55a528e,
+the same as on commit be35c89 before it); the kit's DRC in core.toml stays
+the verdict.
 
 | Cell | Largest distance from N+ outside NWell to a substrate tie (LU.b, at most 20 um) | Smallest space beside a wide Metal2 line (at least 0.24 um) |
 |---|---|---|
@@ -367,8 +367,8 @@ named under Results.
 
 March C- on one row, fails and time-reversal lines of the Icarus shim, each
 corner at its own supply and temperature and again at 0.95 V and -40 C, with
-the decks' present options (trapezoidal at the default tolerance, steps
-capped at 200 ps): `signoff sim signoff/khurep.toml march_row march_row_late
+the decks' options of that date (trapezoidal at the default tolerance,
+steps capped at 200 ps, three reset cycles): `signoff sim signoff/khurep.toml march_row march_row_late
 --corner typ,slow,fast,sf,fs` on the working tree of 2026-12-25 whose
 March decks were then committed in ca44282 (be35c89 changed only a comment
 in them), 20 runs, 239 CPU minutes in all:
