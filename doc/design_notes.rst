@@ -693,11 +693,11 @@ fails = 0 on all four rows, with no time reversal, in ``signoff sim
 signoff/khurep.toml march_row march_row_late -j 3`` (38.1 CPU minutes for
 the command, signoff's own work included).
 
-The bitline bench spends about 2.8 s of a run parsing the kit's models and
-its deck, about 1.7 s on the operating point (again gmin stepping after a
+The bitline bench spends about 2.8 s of a run reading and expanding its
+deck (the corner header alone takes about 0.2 s), about 1.7 s on the operating point (again gmin stepping after a
 failed plain Newton attempt) and the rest on the transient, where the 20 ps
-cap sets most steps. The cap stays, since the trial recorded with the bitline
-entries moved bl_diff. At TM=00 nothing after the enable is measured, so the
+cap sets most steps. The cap stayed in this round, since the trial recorded
+with the bitline entries moved bl_diff; the next section raises it to 50 ps. At TM=00 nothing after the enable is measured, so the
 run now stops once sae is past 80% of vdd (``stop when``), and it skips the
 plain Newton attempt. The waveform deck keeps the whole read, and a run with
 another TM setting still reaches 9 ns for its read result. Before and after,
