@@ -3,38 +3,38 @@ Khurep row decode: every row selected alone, with write timing
 * A row of 16 cells seen from its wordline: every cell has one pass gate on the side
 * that stores 0 and one on the side that stores 1, both bitlines precharged.
 .subckt row_gates wl vdd vss
-Xzero0 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero1 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero2 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero3 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero4 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero5 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero6 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero7 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero8 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero9 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero10 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero11 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero12 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero13 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero14 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xzero15 vdd wl vss vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone0 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone1 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone2 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone3 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone4 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone5 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone6 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone7 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone8 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone9 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone10 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone11 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone12 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone13 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone14 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Xone15 vdd wl vdd vss sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero0 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero1 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero2 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero3 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero4 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero5 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero6 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero7 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero8 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero9 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero10 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero11 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero12 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero13 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero14 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xzero15 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone0 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone1 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone2 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone3 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone4 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone5 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone6 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone7 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone8 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone9 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone10 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone11 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone12 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone13 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone14 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
+Xone15 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
 Cwire_wl wl vss 13f
 .ends row_gates
 

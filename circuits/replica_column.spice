@@ -4,9 +4,9 @@
 * the devices of bitcell_half, because the array and the benches hold that one with its bodies
 * on the rails.
 .subckt replica_half in out wl bl vdd vss well sub
-Xpd out in vss sub sg13_lv_nmos w=0.30u l=1.80u ng=1 as=0.051p ad=0.051p ps=0.64u pd=0.64u   ; as bitcell_half
-Xpg bl wl out sub sg13_lv_nmos w=0.15u l=1.80u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
-Xpu out in vdd well sg13_lv_pmos w=0.15u l=2.00u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
+Xpd out in vss sub sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.64u pd=0.64u   ; as bitcell_half
+Xpg bl wl out sub sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
+Xpu out in vdd well sg13_lv_pmos w=0.15u l=0.15u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
 .ends replica_half
 
 * Two dummy cells whose pass-gate drains load one segment. Their wordline is grounded
