@@ -9,9 +9,9 @@ Xpg bl wl out sub sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u
 Xpu out in vdd well sg13_lv_pmos w=0.15u l=0.15u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
 .ends replica_half
 
-* Two dummy cells whose pass-gate drains load one segment. Their wordline is grounded
-* and their storage node held high, so a precharged segment does not leak through them in
-* standby.
+* Two dummy cells whose pass-gate drains give a segment a bitline's junctions. Their wordline
+* is grounded and their storage node held high, so a precharged segment does not leak through
+* them in standby.
 .subckt replica_load seg vdd vss well sub
 Xdummy0 vss dummy0 vss seg vdd vss well sub replica_half
 Xdummy1 vss dummy1 vss seg vdd vss well sub replica_half
@@ -28,55 +28,27 @@ Xntap vdd well ntap1 R=196.0 w=1u l=1u
 .subckt replica_column rwl rbl seg1 seg2 seg3 tm0 tm1 pch_n vdd vss
 
 * ACTIVE CELLS
-* Eight cells halve the time taken by the fixed load of rbl (route, idle drains, enable
-* driver input).
+* Two short cells carry about 1.6 times the current of the eight long cells before them, so the
+* fixed load of rbl still takes a small share of the discharge. No idle cells sit on rbl: their
+* leakage is a ten-thousandth of the read current, and every device here runs in each whole-macro
+* run and leaks in standby.
 Xactive0 vdd active0 rwl rbl vdd vss well_active sub replica_half
 Xactive1 vdd active1 rwl rbl vdd vss well_active sub replica_half
-Xactive2 vdd active2 rwl rbl vdd vss well_active sub replica_half
-Xactive3 vdd active3 rwl rbl vdd vss well_active sub replica_half
-Xactive4 vdd active4 rwl rbl vdd vss well_active sub replica_half
-Xactive5 vdd active5 rwl rbl vdd vss well_active sub replica_half
-Xactive6 vdd active6 rwl rbl vdd vss well_active sub replica_half
-Xactive7 vdd active7 rwl rbl vdd vss well_active sub replica_half
-
-* IDLE CELLS
-Xidle0 vdd idle0 vss rbl vdd vss well_idle sub replica_half
-Xidle1 vdd idle1 vss rbl vdd vss well_idle sub replica_half
-Xidle2 vdd idle2 vss rbl vdd vss well_idle sub replica_half
-Xidle3 vdd idle3 vss rbl vdd vss well_idle sub replica_half
-Xidle4 vdd idle4 vss rbl vdd vss well_idle sub replica_half
-Xidle5 vdd idle5 vss rbl vdd vss well_idle sub replica_half
-Xidle6 vdd idle6 vss rbl vdd vss well_idle sub replica_half
-Xidle7 vdd idle7 vss rbl vdd vss well_idle sub replica_half
 
 * SEGMENT LOADS
-* A step is the segment's charge over eight cell currents. Most of that charge is the
-* drawn route (about 0.5 fF for each dummy half on top of the fold), so the dummies only
-* trim it, two at a time. One load on seg1 already gives about 210 ps at slow. The far
-* segments are larger because they discharge through more switches and lag rbl.
-Xload1_0 seg1 vdd vss well_seg1 sub replica_load
-Xload2_0 seg2 vdd vss well_seg2 sub replica_load
-Xload2_1 seg2 vdd vss well_seg2 sub replica_load
-Xload2_2 seg2 vdd vss well_seg2 sub replica_load
-Xload2_3 seg2 vdd vss well_seg2 sub replica_load
-Xload3_0 seg3 vdd vss well_seg3_0 sub replica_load
-Xload3_1 seg3 vdd vss well_seg3_0 sub replica_load
-Xload3_2 seg3 vdd vss well_seg3_0 sub replica_load
-Xload3_3 seg3 vdd vss well_seg3_0 sub replica_load
-Xload3_4 seg3 vdd vss well_seg3_1 sub replica_load
-Xload3_5 seg3 vdd vss well_seg3_1 sub replica_load
-Xload3_6 seg3 vdd vss well_seg3_1 sub replica_load
-Xload3_7 seg3 vdd vss well_seg3_1 sub replica_load
-Xload3_8 seg3 vdd vss well_seg3_2 sub replica_load
-Xload3_9 seg3 vdd vss well_seg3_2 sub replica_load
-Xload3_10 seg3 vdd vss well_seg3_2 sub replica_load
+* A step is the segment's charge over the two cell currents. Most of that charge is the drawn
+* Metal4 comb of the segment between vss lines, which comes with the extracted netlist; the
+* dummies add a bitline's junctions.
+Xload1 seg1 vdd vss well_seg1 sub replica_load
+Xload2 seg2 vdd vss well_seg2 sub replica_load
+Xload3 seg3 vdd vss well_seg3 sub replica_load
 
 * PRECHARGE
 * Every segment has its own device, so a segment that was cut returns at vdd.
 Xpch_rbl rbl pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u     ; restores rbl well within a precharge phase
 Xpch_seg1 seg1 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; same as rbl
 Xpch_seg2 seg2 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; same as rbl
-Xpch_seg3 seg3 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; restores seg3 from ground within 2.4 ns at slow
+Xpch_seg3 seg3 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; restores seg3 from ground within a precharge phase at slow
 
 * TM DECODE
 * n = 2*tm1 + tm0 segments are cut from the far end: on_a = not(tm1 and tm0),
@@ -97,39 +69,28 @@ Xic_n off_c on_c vss sub sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p p
 Xic_p off_c on_c vdd well_periphery sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; static, minimum
 
 * SWITCHES
-* The switches are wide because rbl falls fast. A segment behind a narrower switch lags
-* rbl, and its step comes out short at fast.
-Xswa_n rbl on_a seg1 sub sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u    ; rbl to seg1, carries the low end
-Xswa_p rbl off_a seg1 well_periphery sg13_lv_pmos w=1.50u l=0.13u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u   ; rbl to seg1, carries the high end
-Xswb_n seg1 on_b seg2 sub sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u   ; seg1 to seg2, low end
-Xswb_p seg1 tm1 seg2 well_periphery sg13_lv_pmos w=2.50u l=0.13u ng=1 as=0.850p ad=0.850p ps=5.68u pd=5.68u    ; seg1 to seg2, high end
-Xswc_n seg2 on_c seg3 sub sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u   ; seg2 to seg3, low end
-Xswc_p seg2 off_c seg3 well_periphery sg13_lv_pmos w=2.50u l=0.13u ng=1 as=0.850p ad=0.850p ps=5.68u pd=5.68u  ; seg2 to seg3, high end
+* Near the enable's trip at fast the n device has little gate drive left, so the p device
+* carries the segments. Each p device passes three times the two cells' current at the trip
+* (160 uA) with its far side 0.3 V higher. Four fingers put two inner strips on the near side.
+Xswa_n rbl on_a seg1 sub sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u    ; low end only, after the trip
+Xswa_p seg1 off_a rbl well_periphery sg13_lv_pmos w=5.00u l=0.13u ng=4 as=0.950p ad=1.325p ps=1.52u pd=4.62u   ; 101 uA/um at a 0.3 V drop
+Xswb_n seg1 on_b seg2 sub sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u   ; as swa_n
+Xswb_p seg2 tm1 seg1 well_periphery sg13_lv_pmos w=5.00u l=0.13u ng=4 as=0.950p ad=1.325p ps=1.52u pd=4.62u    ; as swa_p
+Xswc_n seg2 on_c seg3 sub sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u   ; as swa_n
+Xswc_p seg3 off_c seg2 well_periphery sg13_lv_pmos w=5.00u l=0.13u ng=4 as=0.950p ad=1.325p ps=1.52u pd=4.62u  ; as swa_p
 
 * TAPS
-* Each row of halves has a well of its own, with a tap pair at its start, after every fourth
-* half and at its end. The n and p rows of the decode, switches and precharge hold three
-* ptap1 and three ntap1 on a well of their own.
+* Each row of halves has a well of its own, with a tap pair at its start and its end. The n and
+* p rows of the decode, switches and precharge hold three ptap1 and three ntap1 on a well of
+* their own.
 Xtaps_active0 well_active sub vdd vss replica_taps
 Xtaps_active1 well_active sub vdd vss replica_taps
-Xtaps_active2 well_active sub vdd vss replica_taps
-Xtaps_idle0 well_idle sub vdd vss replica_taps
-Xtaps_idle1 well_idle sub vdd vss replica_taps
-Xtaps_idle2 well_idle sub vdd vss replica_taps
 Xtaps_seg1_0 well_seg1 sub vdd vss replica_taps
 Xtaps_seg1_1 well_seg1 sub vdd vss replica_taps
 Xtaps_seg2_0 well_seg2 sub vdd vss replica_taps
 Xtaps_seg2_1 well_seg2 sub vdd vss replica_taps
-Xtaps_seg2_2 well_seg2 sub vdd vss replica_taps
-Xtaps_seg3_0_0 well_seg3_0 sub vdd vss replica_taps
-Xtaps_seg3_0_1 well_seg3_0 sub vdd vss replica_taps
-Xtaps_seg3_0_2 well_seg3_0 sub vdd vss replica_taps
-Xtaps_seg3_1_0 well_seg3_1 sub vdd vss replica_taps
-Xtaps_seg3_1_1 well_seg3_1 sub vdd vss replica_taps
-Xtaps_seg3_1_2 well_seg3_1 sub vdd vss replica_taps
-Xtaps_seg3_2_0 well_seg3_2 sub vdd vss replica_taps
-Xtaps_seg3_2_1 well_seg3_2 sub vdd vss replica_taps
-Xtaps_seg3_2_2 well_seg3_2 sub vdd vss replica_taps
+Xtaps_seg3_0 well_seg3 sub vdd vss replica_taps
+Xtaps_seg3_1 well_seg3 sub vdd vss replica_taps
 Xtaps_periphery0 well_periphery sub vdd vss replica_taps
 Xtaps_periphery1 well_periphery sub vdd vss replica_taps
 Xtaps_periphery2 well_periphery sub vdd vss replica_taps

@@ -2,8 +2,8 @@
 .subckt replica_path rd wl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss
 
 * REPLICA WORDLINE
-* A row's own driver with a row's load: 16 pass gates turned on (eight replica cells and
-* eight halves holding zero) and 16 held off.
+* A row's own driver with a row's load: 16 pass gates turned on (two replica cells and 14
+* halves holding zero) and 16 held off.
 Xrwl rd wl_en rwl vdd vss wl_driver
 Xrload_zero0 vdd rload_zero0 rwl vss vdd vss bitcell_half
 Xrload_zero1 vdd rload_zero1 rwl vss vdd vss bitcell_half
@@ -13,6 +13,12 @@ Xrload_zero4 vdd rload_zero4 rwl vss vdd vss bitcell_half
 Xrload_zero5 vdd rload_zero5 rwl vss vdd vss bitcell_half
 Xrload_zero6 vdd rload_zero6 rwl vss vdd vss bitcell_half
 Xrload_zero7 vdd rload_zero7 rwl vss vdd vss bitcell_half
+Xrload_zero8 vdd rload_zero8 rwl vss vdd vss bitcell_half
+Xrload_zero9 vdd rload_zero9 rwl vss vdd vss bitcell_half
+Xrload_zero10 vdd rload_zero10 rwl vss vdd vss bitcell_half
+Xrload_zero11 vdd rload_zero11 rwl vss vdd vss bitcell_half
+Xrload_zero12 vdd rload_zero12 rwl vss vdd vss bitcell_half
+Xrload_zero13 vdd rload_zero13 rwl vss vdd vss bitcell_half
 Xrload_one0 vss rload_one0 rwl vdd vdd vss bitcell_half
 Xrload_one1 vss rload_one1 rwl vdd vdd vss bitcell_half
 Xrload_one2 vss rload_one2 rwl vdd vdd vss bitcell_half

@@ -35,15 +35,22 @@ SPACED_NETS = ("rbl", "seg1", "seg2", "seg3")   # slow replica nets, kept a trac
 
 # REPLICA COLUMN COUNTS
 # The column follows circuits/replica_column.spice. Change these with the netlist.
-ACTIVE_CELLS = 8
-IDLE_CELLS = 8
+ACTIVE_CELLS = 2
+IDLE_CELLS = 0
 LOAD_CELLS = 2
-SEGMENT_LOADS = {"seg1": 1, "seg2": 4, "seg3": 11}
+SEGMENT_LOADS = {"seg1": 1, "seg2": 1, "seg3": 1}
 DUMMY_INPUT = "vss"     # the dummy halves hold their storage node high
-SWITCH_N = {"a": "0.75u", "b": "1.25u", "c": "1.25u"}
-SWITCH_P = {"a": "1.5u", "b": "2.5u", "c": "2.5u"}
+SWITCH_N = "1u"
+SWITCH_P = "5u"         # four fingers
 CELLS_PER_ROW = 8
 CELLS_PER_TAP = 4
+
+# SEGMENT WIRE
+# Each segment's charge is mostly Metal4 wire between vss lines, centred on the segment's
+# Metal3 spine and dropping a Via3 onto it. The vss lines run the column's width.
+SEGMENT_WIRE = {"seg1": 11.0, "seg2": 25.0, "seg3": 44.0}     # um
+COMB_WIDTH = 0.22       # a Via3 inside with 0.015 um to spare
+COMB_PITCH = 0.43
 
 
 class Cell:
@@ -54,6 +61,9 @@ class Cell:
         self.device_right = 0.0
         self.swap = {}          # net pairs drawn as mirror images about x = 0, as NET< and NET> pieces
         self.bridge_y = []      # (net, height) of the M4 bridge of each split net
+        self.spines = {}
+        self.spine_span = {}
+        self.transistors = 0
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*layer)
@@ -143,6 +153,7 @@ class Cell:
                 at.update({key: spines[base] for channel, key in items})
         for channel in self.channels:
             channel.draw(at)
+        self.spines = spines
 
         # split nets: each side's piece rises on M3 to its own M4 bridge across the middle
         bridges = dict(self.bridge_y)
@@ -152,6 +163,7 @@ class Cell:
             if name in split:
                 levels.append(bridges[name[:-1]])
             self.box(METAL3, x - SPINE_WIDTH / 2, min(levels) - PAD / 2, x + SPINE_WIDTH / 2, max(levels) + PAD / 2)
+            self.spine_span[name] = (min(levels), max(levels))
             for channel, key in items:
                 self.via2(x, channel.track_y[key])
         for base, y in bridges.items():
@@ -286,6 +298,7 @@ def device_row(cell, kind, devices, bottom, center=None, source_order=None, gate
             source_channel.reach(nets, box.center().x, edge)
             continue
         strips, gates = nets
+        cell.transistors += 1 if set(strips) == set(gates) else len(set(gates))
         if len(metal) != len(strips):
             raise SystemExit("draw_core: %s drew %d strips, the row lists %d" % (device.name, len(metal), len(strips)))
         for box, net in zip(metal, strips):
@@ -480,10 +493,12 @@ def draw_sae_driver(layout):
 # The pass gate sits under the pull-down and the pull-up above both, so a half cell is narrow
 # along its bitline. Rows come in pairs about a bitline channel, the lower row upside down, and
 # each row reaches its own rail and wordline tracks there, so only the bitline is shared.
-HALF_CELL_PITCH = 3.45  # pSD.b between the pull-ups of neighbouring cells
+HALF_CELL_PITCH = 1.9   # Metal1 space from the storage strap to the next cell's source step
 CELL_TOP = 3.1          # the supply channel starts here in the half cell's own frame
 SUPPLY_GAP = 1.8
 TAP_WIDTH = 2.0
+INPUT_X = -0.3          # input contact left of the devices, clear of the pull-up's strips
+WORDLINE_X = 0.70       # wordline contact right of the pass gate, clear of the bitline stub
 
 
 def make_half_cell(layout):
@@ -493,16 +508,16 @@ def make_half_cell(layout):
     pull-up at 2.2 with the supply channel above. Returns the cell and the start of each stub.
     """
     half = Cell(layout, "half_cell")
-    pass_gate = half.device("nmos", 0, 0, finger_params("0.15u", "1.8u", 1))
-    pull_down = half.device("nmos", 0.06, 0.8, finger_params("0.3u", "1.8u", 1))
-    pull_up = half.device("pmos", -0.2, 2.2, finger_params("0.15u", "2u", 1))
+    pass_gate = half.device("nmos", 0, 0, finger_params("0.15u", "0.13u", 1))
+    pull_down = half.device("nmos", 0.06, 0.8, finger_params("0.3u", "0.13u", 1))
+    pull_up = half.device("pmos", -0.02, 2.2, finger_params("0.15u", "0.15u", 1))
 
     pass_strips = half.shapes_of(pass_gate, METAL1, 0, 0)
     down_strips = half.shapes_of(pull_down, METAL1, 0.06, 0.8)
-    up_strips = half.shapes_of(pull_up, METAL1, -0.2, 2.2)
+    up_strips = half.shapes_of(pull_up, METAL1, -0.02, 2.2)
     pass_poly = half.shapes_of(pass_gate, GATPOLY, 0, 0)[0]
     down_gate = half.shapes_of(pull_down, GATPOLY, 0.06, 0.8)[0]
-    up_gate = half.shapes_of(pull_up, GATPOLY, -0.2, 2.2)[0]
+    up_gate = half.shapes_of(pull_up, GATPOLY, -0.02, 2.2)[0]
 
     # storage node: one strap over the three right-hand strips
     half.box(METAL1, pass_strips[1].left, pass_strips[1].bottom, pass_strips[1].right, up_strips[1].top)
@@ -511,24 +526,23 @@ def make_half_cell(layout):
     source = down_strips[0]
     half.box(METAL1, -0.58, 0.62, source.right, source.bottom + 0.05)
 
-    # input gates, joined between the devices by one contact
-    left = max(down_gate.left, up_gate.left)
-    right = min(down_gate.right, up_gate.right)
-    middle = (left + right) / 2
+    # input gates, joined between the devices and brought out to the left by one contact
+    left = min(down_gate.left, up_gate.left)
+    right = max(down_gate.right, up_gate.right)
     half.box(GATPOLY, left, down_gate.top, right, up_gate.bottom)
     head = (1.1 + 2.2) / 2
-    half.square(CONT, middle, head, CONTACT)
-    half.box(METAL1, middle - CONTACT / 2, head - CONTACT / 2 - 0.05, middle + CONTACT / 2, head + CONTACT / 2 + 0.05)
+    half.box(GATPOLY, INPUT_X - POLY_HEAD / 2, head - POLY_HEAD / 2, right, head + POLY_HEAD / 2)
+    half.square(CONT, INPUT_X, head, CONTACT)
+    half.box(METAL1, INPUT_X - CONTACT / 2, head - CONTACT / 2 - 0.05, INPUT_X + CONTACT / 2, head + CONTACT / 2 + 0.05)
 
     gate_head = -GATE_REACH
-    gate_x = pass_poly.center().x
-    half.poly_contact(gate_x, gate_head, pass_poly.left, pass_poly.right, pass_poly.bottom)
+    half.poly_contact(WORDLINE_X, gate_head, pass_poly.left, pass_poly.right, pass_poly.bottom)
     stubs = [
-        ("in", middle, head),
+        ("in", INPUT_X, head),
         ("vdd", up_strips[0].center().x, up_strips[0].top),
         ("vss", -0.5, 0.7),
         ("bitline", pass_strips[0].center().x, pass_strips[0].bottom),
-        ("wordline", gate_x, gate_head),
+        ("wordline", WORDLINE_X, gate_head),
     ]
     return half.top, stubs
 
@@ -564,6 +578,7 @@ def bitcell_row(cell, parts, origin_y, mirrored, wordlines, bitline, shared, sup
             place(tap, tap_stubs, x, {})
             x += TAP_WIDTH
         place(half, half_stubs, x, {"bitline": bitline, "wordline": wordline, "in": input_net})
+        cell.transistors += 3
         x += HALF_CELL_PITCH
     place(tap, tap_stubs, x, {})
     x += TAP_WIDTH
@@ -574,23 +589,28 @@ def bitcell_row(cell, parts, origin_y, mirrored, wordlines, bitline, shared, sup
 
 def bitcell_rows(cell, parts, bottom, groups):
     """Rows in pairs: a mirrored row, the pair's bitline channel, a plain row, then a supply
-    channel that the next pair's mirrored row shares. Each row has its own rail tracks."""
+    channel that the next pair's mirrored row shares. Each row has its own rail tracks, and the
+    two rows of a pair may sit on different bitlines."""
+    rows = []
+    for bitline, wordlines, input_net in groups:
+        rows += [(bitline, wordlines[start:start + CELLS_PER_ROW], input_net)
+                 for start in range(0, len(wordlines), CELLS_PER_ROW)]
     supply_tracks = ["vss", "vdd", "vdd:b", "vss:b"]
     supply = cell.new_channel(supply_tracks, bottom, SUPPLY_GAP)
-    for bitline, wordlines, input_net in groups:
-        rows = [wordlines[start:start + CELLS_PER_ROW] for start in range(0, len(wordlines), CELLS_PER_ROW)]
-        for pair in range(0, len(rows), 2):
-            lower, upper = rows[pair], (rows[pair + 1] if pair + 1 < len(rows) else [])
-            lower_origin = supply.top + 0.1 + CELL_TOP
-            tracks = ["vss:b"] + (["rwl:b"] if "rwl" in lower else []) + [bitline]
-            tracks += (["rwl"] if "rwl" in upper else []) + ["vss"]
-            shared = cell.new_channel(tracks, lower_origin + 0.1)
-            bitcell_row(cell, parts, lower_origin, True, lower, bitline, shared, supply, input_net)
-            upper_origin = shared.top + 0.1
-            next_supply = cell.new_channel(supply_tracks, upper_origin + CELL_TOP, SUPPLY_GAP)
-            if upper:
-                bitcell_row(cell, parts, upper_origin, False, upper, bitline, shared, next_supply, input_net)
-            supply = next_supply
+    for pair in range(0, len(rows), 2):
+        lower_bitline, lower, lower_input = rows[pair]
+        upper_bitline, upper, upper_input = rows[pair + 1] if pair + 1 < len(rows) else (lower_bitline, [], None)
+        lower_origin = supply.top + 0.1 + CELL_TOP
+        tracks = ["vss:b"] + (["rwl:b"] if "rwl" in lower else []) + [lower_bitline]
+        tracks += ([upper_bitline] if upper_bitline != lower_bitline else [])
+        tracks += (["rwl"] if "rwl" in upper else []) + ["vss"]
+        shared = cell.new_channel(tracks, lower_origin + 0.1)
+        bitcell_row(cell, parts, lower_origin, True, lower, lower_bitline, shared, supply, lower_input)
+        upper_origin = shared.top + 0.1
+        next_supply = cell.new_channel(supply_tracks, upper_origin + CELL_TOP, SUPPLY_GAP)
+        if upper:
+            bitcell_row(cell, parts, upper_origin, False, upper, upper_bitline, shared, next_supply, upper_input)
+        supply = next_supply
     return supply.top
 
 
@@ -607,9 +627,9 @@ def draw_replica_column(layout):
         (["vss", "on_c"], ["tm1"], "0.3u", "0.13u"),
         (["off_c", "vss"], ["on_c"], "0.3u", "0.13u"),
         ("tap", "vss"),
-        (["rbl", "seg1"], ["on_a"], SWITCH_N["a"], "0.13u"),
-        (["seg1", "seg2"], ["on_b"], SWITCH_N["b"], "0.13u"),
-        (["seg2", "seg3"], ["on_c"], SWITCH_N["c"], "0.13u"),
+        (["rbl", "seg1"], ["on_a"], SWITCH_N, "0.13u"),
+        (["seg1", "seg2"], ["on_b"], SWITCH_N, "0.13u"),
+        (["seg2", "seg3"], ["on_c"], SWITCH_N, "0.13u"),
         ("tap", "vss"),
     ]
     top = device_row(cell, "nmos", n_row, 0.0)
@@ -622,9 +642,9 @@ def draw_replica_column(layout):
         (["vdd", None, "on_c"], ["tm0", "tm1"], "0.6u", "0.13u"),        # nc_p0 over nc_p1
         (["off_c", "vdd"], ["on_c"], "0.3u", "0.13u"),
         ("tap", "vdd"),
-        (["rbl", "seg1"], ["off_a"], SWITCH_P["a"], "0.13u"),
-        (["seg1", "seg2", "seg1"], ["tm1", "tm1"], SWITCH_P["b"], "0.13u"),       # two fingers
-        (["seg2", "seg3", "seg2"], ["off_c", "off_c"], SWITCH_P["c"], "0.13u"),   # two fingers
+        (["seg1", "rbl", "seg1", "rbl", "seg1"], ["off_a"] * 4, SWITCH_P, "0.13u"),
+        (["seg2", "seg1", "seg2", "seg1", "seg2"], ["tm1"] * 4, SWITCH_P, "0.13u"),
+        (["seg3", "seg2", "seg3", "seg2", "seg3"], ["off_c"] * 4, SWITCH_P, "0.13u"),
         (["rbl", "vdd"], ["pch_n"], "0.4u", "0.13u"),
         (["vdd", "seg1"], ["pch_n"], "0.4u", "0.13u"),
         (["seg2", "vdd"], ["pch_n"], "0.4u", "0.13u"),
@@ -641,7 +661,33 @@ def draw_replica_column(layout):
     bitcell_rows(cell, parts, top + 0.5, groups)
 
     cell.finish(["rwl", "rbl", "seg1", "seg2", "seg3", "tm0", "tm1", "pch_n", "vdd", "vss"])
+    draw_segment_wire(cell)
     return cell
+
+
+def draw_segment_wire(cell):
+    """Metal4 lines of each segment from the bottom up, each between two vss lines. A segment
+    longer than the column is folded onto further lines."""
+    frame = cell.top.dbbox()
+    lines = [("vss", frame.width())]
+    for segment, length in SEGMENT_WIRE.items():
+        while length > 0:
+            lines += [(segment, min(length, frame.width())), ("vss", frame.width())]
+            length -= frame.width()
+    levels = {}
+    for index, (net, length) in enumerate(lines):
+        y = frame.bottom + COMB_WIDTH / 2 + index * COMB_PITCH
+        spine = cell.spines[net]
+        left = min(max(spine - length / 2, frame.left), frame.right - length)
+        cell.box(METAL4, left, y - COMB_WIDTH / 2, left + length, y + COMB_WIDTH / 2)
+        cell.square(VIA3, spine, y, VIA)
+        levels.setdefault(net, []).append(y)
+
+    # spines reach down or up to their lines
+    for net, ys in levels.items():
+        low, high = cell.spine_span[net]
+        x = cell.spines[net]
+        cell.box(METAL3, x - SPINE_WIDTH / 2, min(low, min(ys)) - PAD / 2, x + SPINE_WIDTH / 2, max(high, max(ys)) + PAD / 2)
 
 
 def check_counts(netlist):
@@ -660,13 +706,16 @@ def check_counts(netlist):
     wanted.update(SEGMENT_LOADS)
     if found != wanted:
         raise SystemExit("draw_core: %s has %s, the drawing %s" % (netlist, found, wanted))
+    devices = len(re.findall(r"^X\w+ .* sg13_lv_[np]mos ", body, re.M))
+    return devices + 3 * (found["active"] + found["idle"]) + 3 * LOAD_CELLS * sum(SEGMENT_LOADS.values())
 
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     out = globals().get("out") or os.path.join(root, "build", "layout")
     os.makedirs(out, exist_ok=True)
-    check_counts(os.path.join(root, "circuits", "replica_column.spice"))
+    netlist = os.path.join(root, "circuits", "replica_column.spice")
+    schematic_transistors = check_counts(netlist)
     for draw in (draw_sense_amp, draw_sae_driver, draw_replica_column):
         layout = db.Layout()
         layout.dbu = 0.001
@@ -674,6 +723,9 @@ def main():
         path = os.path.join(out, cell.top.name + ".gds")
         layout.write(path)
         print("draw_core: %s" % path)
+    if cell.transistors != schematic_transistors:
+        raise SystemExit("draw_core: the replica column draws %d transistors, %s has %d" % (cell.transistors, netlist, schematic_transistors))
+    print("draw_core: replica_column holds %d transistors" % cell.transistors)
 
 
 main()
