@@ -20,10 +20,10 @@ endef
 
 AT := $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: bench help deps generate typ snm screen crossings draw kit_lvs layout extract bist datasheet test signoff clean
+.PHONY: bench help deps generate typ snm screen screen_reach crossings draw kit_lvs layout extract bist datasheet test signoff clean
 
 help:
-	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | bench BENCH=march_row CORNER=slow | crossings | test | draw | layout | extract | bist | datasheet"
+	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | screen_reach | bench BENCH=march_row CORNER=slow | crossings | test | draw | layout | extract | bist | datasheet"
 
 # DEPENDENCIES
 deps:
@@ -41,6 +41,7 @@ generate:
 	$(PYTHON) scripts/gen_march_row.py benches/march_row.sp
 	$(PYTHON) scripts/gen_march_row.py --bench march_row_late benches/march_row_late.sp
 	$(PYTHON) scripts/gen_bitline_wave.py benches/bitline.sp benches/bitline_wave.sp
+	$(PYTHON) scripts/gen_screen_reach.py benches/bitline.sp benches/screen_reach.sp
 
 # DESIGN RUNS
 typ: deps draw
@@ -64,6 +65,15 @@ screen: deps draw
 	$(call check_corner)
 	@case "$(TM)" in 0|1|2|3) ;; *) echo "TM=$(TM) is outside 0 to 3" >&2; exit 2;; esac
 	signoff sim $(CONFIG) bitline --corner $(CORNER) --at tm=$(TM) $(AT)
+
+# TM SCREEN REACH
+# Outside CI: the weakest read current that still fails at TM=11, at the five corners.
+screen_reach: deps draw
+	$(call need,signoff)
+	$(call need,ngspice)
+	$(PYTHON) scripts/gen_screen_reach.py benches/bitline.sp benches/screen_reach.sp
+	signoff sim -j 3 --out $(BUILD)/screen_reach $(CONFIG) screen_reach --corner typ,slow,fast,sf,fs
+	@echo "run folder: $(BUILD)/screen_reach/spec/screen_reach"
 
 # ONE BENCH AT ONE CORNER, for the runs outside CI that the README records
 # (march_row and standby at the corners where no row of the specification runs them).
