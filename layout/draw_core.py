@@ -48,7 +48,7 @@ CELLS_PER_TAP = 4
 # SEGMENT WIRE
 # Each segment's charge is mostly Metal4 wire between vss lines, centred on the segment's
 # Metal3 spine and dropping a Via3 onto it. The vss lines run the column's width.
-SEGMENT_WIRE = {"seg1": 11.0, "seg2": 25.0, "seg3": 44.0}     # um
+SEGMENT_WIRE = {"seg1": 4.0, "seg2": 18.0, "seg3": 37.0}     # um
 COMB_WIDTH = 0.22       # a Via3 inside with 0.015 um to spare
 COMB_PITCH = 0.43
 
