@@ -497,7 +497,7 @@ HALF_CELL_PITCH = 1.9   # Metal1 space from the storage strap to the next cell's
 CELL_TOP = 3.1          # the supply channel starts here in the half cell's own frame
 SUPPLY_GAP = 1.8
 TAP_WIDTH = 2.0
-INPUT_X = -0.3          # input contact left of the devices, clear of the pull-up's strips
+INPUT_X = -0.45         # input contact left of the devices; its via clears the vdd stub's on one track
 WORDLINE_X = 0.70       # wordline contact right of the pass gate, clear of the bitline stub
 
 
