@@ -48,7 +48,7 @@ Xload3 seg3 vdd vss well_seg3 sub replica_load
 Xpch_rbl rbl pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u     ; restores rbl well within a precharge phase
 Xpch_seg1 seg1 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; same as rbl
 Xpch_seg2 seg2 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; same as rbl
-Xpch_seg3 seg3 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; restores seg3 from ground within a precharge phase at slow
+Xpch_seg3 seg3 pch_n vdd well_periphery sg13_lv_pmos w=0.40u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; restores seg3 from ground within the 2.4 ns precharge of the tm_return case
 
 * TM DECODE
 * n = 2*tm1 + tm0 segments are cut from the far end: on_a = not(tm1 and tm0),

@@ -831,3 +831,131 @@ e1a6c66 on the same machine, with SIGNOFF PASS for both configurations. The
 five macro runs took 83.6 CPU minutes, the four March runs 36.6, the
 bitline runs 18.3, the model bench 8.1 and the offset runs 6.1 (README, run
 times).
+
+Short-cell replica: equal wire on every segment gave unequal steps
+------------------------------------------------------------------
+
+The first replica column drawn for the short cell had two active cells and
+the same 30 um Metal4 line on each of the three segments. On its extracted
+netlist the TM steps were 67.2, 95.5 and 119.1 ps at fast and 165.9, 232.2
+and 302.2 ps at slow (step1 cuts seg3, step3 cuts seg1), so tm_step_max
+failed at slow (``signoff sim signoff/khurep.toml tm_screen``, run folders
+``build/h/tm1_fast`` and ``build/h/tm1_slow``, working tree of 2026-12-25
+before commit e1a0bc1). Those runs also had a replica wordline six pass
+gates lighter than a row, which was mended before the runs below.
+
+Two causes add up. The cell current is still rising with the replica
+wordline early in the discharge, so the femtofarads cut last (seg1, at
+TM=11) cost the most time each. In a trial at 17, 25 and 36 um
+(``build/h/tm2_slow``), a step at slow took 8.7 ps for each femtofarad that
+it removed from seg3 and 13.6 ps for each one from seg1. The segments also couple to each other
+through their spines and channel tracks (seg2 to seg3 8.1 fF, rbl to seg1
+5.9 fF, extracted), and a step loses twice the coupling of the cut segment
+to the nets that still move, so equal wire does not give equal charge.
+
+The wire is now 4, 18 and 37 um on seg1, seg2 and seg3. A trial at 11, 25
+and 44 um gave 84.0 to 90.8 ps at fast and 203.8 to 226.9 ps at slow
+(``build/h/tm4``, commit e1a0bc1), with more margin above 60 ps than below
+250 ps, so the wire was cut to give both bounds about the same margin
+(next entry).
+
+Short-cell replica: Metal1 space at the half cell's input
+---------------------------------------------------------
+
+The kit's DRC in ``signoff run signoff/core.toml`` found two M1.b errors
+(0.14 um against 0.18 um) in the row of active halves (run folder
+``build/h/core6``, commit d4f3841).
+An active half has its input on vdd, so the input stub's via and the
+pull-up's vdd via land on the same track 0.43 um apart, and their pads come
+too close. The input contact moved 0.15 um to the left. The extracted rbl
+and segment capacitances did not change, and the TM steps moved by under
+0.1 ps (``build/h/tm6`` against ``build/h/f_tm``).
+
+Replica column for the short cell
+---------------------------------
+
+The short cell (pull-down 0.30/0.13, pass gate 0.15/0.13, pull-up
+0.15/0.15) reads about 6.5 times the current of the long one, so the
+replica column was designed again:
+
+- Two active cells carry about 1.6 times the current of the eight long
+  ones before them. The idle cells are gone, since their leakage is about a
+  ten-thousandth of the read current and every device of the column runs
+  in each whole-macro run and leaks in standby.
+- Each segment has one dummy pair, for a bitline's junctions, and a Metal4
+  line between vss lines for the rest of its charge. The drawn wire comes
+  with the extracted netlist, so the schematic carries no wire capacitor.
+- The switches keep their 1 um nMOS, but near the enable's trip at fast
+  (0.73 V) the nMOS has little gate drive left and passes 6 uA/um at a
+  0.3 V drop, against 101 uA/um for the pMOS. Each pMOS is 5 um in four
+  fingers, so it passes three times the two cells' 160 uA at the trip with
+  its far side 0.3 V higher (single-device probe at ff, 1.32 V, -40 C).
+- The replica wordline still carries a row: two active pass gates and 14
+  halves holding zero, and 16 halves holding one.
+- The column holds 48 transistors against 168 before (printed by
+  ``layout/draw_core.py``), with 11 tap pairs on five wells.
+
+Extracted capacitance of each net, all of it to other nets (``signoff
+extract``, commit 1877865):
+
+=====  ========  ==========================================================
+Net    Total     Largest parts
+=====  ========  ==========================================================
+rbl    13.9 fF   vss 3.9, seg1 5.9, seg2 1.4
+seg1   24.0 fF   vss 8.7, rbl 5.9, seg2 6.9
+seg2   34.2 fF   vss 15.7, seg1 6.9, seg3 8.1
+seg3   39.3 fF   vss 29.2, seg2 8.1
+=====  ========  ==========================================================
+
+The rows on the extracted column, commit 1877865, 2026-12-25 (``signoff sim
+signoff/khurep.toml``, run folders ``build/h/f_tm`` for the five corners and
+``build/h/f_tm_slow_cold``, ``build/h/f_tm_fast_hot_low`` and
+``build/h/f_tm_fast_hot_high`` for the crossings). Each step is the earlier
+enable of one more cut segment, and RBL and SAE at TM=00 are timed from the
+replica wordline at VDD/2, all in ps:
+
+===================  =====  =====  =====  ============  ============  =========
+Corner               Step1  Step2  Step3  RBL at TM=00  SAE at TM=00  tm_return
+===================  =====  =====  =====  ============  ============  =========
+typ                  109.4  118.9  115.9  475.2         638.0         1.0018
+slow                 186.2  199.3  199.0  790.8         1085.3        0.99997
+fast                 76.6   81.5   79.2   331.2         426.3         1.0001
+sf                   160.0  170.4  160.2  671.5         890.0         0.99937
+fs                   124.7  136.0  140.6  534.2         770.4         1.0000
+slow, -40 C          163.5  174.0  176.5  693.4         1027.1        0.99998
+fast, 1.08 V, 105 C  120.9  127.7  119.9  529.7         660.5         1.0000
+fast, 1.32 V, 105 C  93.8   97.9   91.2   417.7         492.9         1.0009
+===================  =====  =====  =====  ============  ============  =========
+
+Every step lies between 76.6 and 199.3 ps, so the margin is 28% above the
+60 ps bound and 25% below the 250 ps bound, and each setting is earlier than
+the one before it at every corner and crossing. The replica discharge at
+TM=00 and slow is 791 ps against 1344 ps for the column of eight long cells,
+and core_replica_tm0 now holds it to 830 ps.
+
+The bitline bench on the same commit (``signoff sim -j 2 signoff/khurep.toml
+bitline --corner typ,slow,fast,sf,fs``, run folder ``build/h/f_bitline``)
+gives the differential at the enable without mismatch as 594.9, 513.1,
+689.3, 523.2 and 514.6 mV at typ, slow, fast, sf and fs, a tracking ratio
+of 1.34, and 501.4 mV at the worst of the 20 mismatch samples at each
+corner (slow, sample 15). The long column gave 204.2 to 246.8 mV, 1.21 and
+193.6 mV (README, CI run of commit 673af6a). The enable's time is now set
+by the TM steps and not by the bitline rows. rdb flattens near 0.6 V, where
+the pMOS read mux stops passing the falling bitline (at slow it moves only
+0.16 V between the enable at TM=11 and at TM=00), so the five corners come
+close together.
+
+``signoff run signoff/core.toml`` on commit 1877865 (run folder
+``build/h/f_core``) signs off: DRC and LVS of the three drawn cells, the
+planted swapped drain pair, and its rows at every corner. On that run the
+core replica rows read 790.8 ps at slow for the discharge (limit 830 ps)
+and steps from 76.8 to 199.3 ps.
+
+Run time, in user seconds of ``signoff sim`` with three of our ngspice runs
+on the 8 cores: tm_screen took 45.8 s for its five corners (``build/h/f_tm``,
+about 9 s a corner, against 10 s for the long column in the README's table),
+the crossings 9.6 to 11.0 s each, and the bitline bench 1121 s for its 105
+runs (``build/h/f_bitline``, against 1098 s in the README's table). The
+same bitline runs took 930 s on the working tree of commit d4f3841 with
+the machine less loaded (``build/h/bl6``).
+

@@ -493,7 +493,7 @@ def draw_sae_driver(layout):
 # The pass gate sits under the pull-down and the pull-up above both, so a half cell is narrow
 # along its bitline. Rows come in pairs about a bitline channel, the lower row upside down, and
 # each row reaches its own rail and wordline tracks there, so only the bitline is shared.
-HALF_CELL_PITCH = 1.9   # Metal1 space from the storage strap to the next cell's source step
+HALF_CELL_PITCH = 1.9   # room for the next cell's input contact beside the pull-up
 CELL_TOP = 3.1          # the supply channel starts here in the half cell's own frame
 SUPPLY_GAP = 1.8
 TAP_WIDTH = 2.0
