@@ -959,3 +959,67 @@ runs (``build/h/f_bitline``, against 1098 s in the README's table). The
 same bitline runs took 930 s on the working tree of commit d4f3841 with
 the machine less loaded (``build/h/bl6``).
 
+The whole macro pattern at slow on commit 1877865 (``signoff sim
+signoff/khurep.toml macro --corner slow``, run folder
+``build/h/f_macro_slow``, 1094 CPU seconds) read back with no error, with
+an access time of 2.867 ns against 3.52 ns before and a supply current of
+120.4 uA. Most of the 0.65 ns is the replica's: at slow RBL crosses VDD/2
+553 ps earlier on the tm_screen bench (790.8 against 1344 ps). The short
+cell's lighter wordline and larger differential give the rest, which we did
+not break down by stage.
+
+Planted replica fault for the two-cell column
+---------------------------------------------
+
+The planted fault grounds the gate of one active replica cell, in the
+schematic and in the layout script alike, so one cell instead of two
+discharges RBL and every TM step about doubles. On a copy of commit effaa42
+with the patch applied and the core drawn again, tm_screen at slow reads
+steps of 434.2, 442.5 and 409.8 ps, so tm_step_max misses its 250 ps
+(``build/h/f_fault_slow``, 10.6 CPU seconds). The model bench at slow on the
+same copy takes a replica delay at TM=00 of 1710.5 ps against 790.6 ps on
+the clean tree, and its transistor access time is 3.831 ns against 2.870 ns
+(``build/h/f_fault_model_slow`` and ``build/h/f_model_slow``).
+
+TM screen reach
+---------------
+
+With the short cell the bitline moves several times faster, so even at
+TM=11 the read pair carries hundreds of millivolts at the enable, and the
+screen only fails cells that have lost most of their current. We measure
+that reach with ``benches/screen_reach.sp`` (``make screen_reach``, outside
+CI). The deck is the bitline bench at TM=11, written from it by
+``scripts/gen_screen_reach.py``, with the threshold of the read cell's
+pass gate on the discharging side raised step by step (``delvto`` of the
+kit's model). A probe cell of the same kind, its pass gate shifted alike,
+gives the read current of each trial with both bitlines at VDD.
+
+A read fails the screen when rd minus rdb, as SAE crosses VDD/2, is below
+72 mV, six times the specification's 12 mV offset sigma. The reach is the
+read current at the smallest failing shift, as a share of the nominal
+cell's, found by halving the shift eight times from 0.9 V (3.5 mV of
+shift). The same deck ran on the short cell (commit 1877865, run folder
+``build/h/f_reach_short``) and on the long cell (a detached worktree of
+commit ba3bb1b with the same deck and bench entry added, run folder
+``build/h/f_reach_long``), both on 2026-12-25:
+
+======  =================  ==========  =========  =================  ==========  =========
+Corner  Short cell (uA)    TM=11 (mV)  Reach (%)  Long cell (uA)     TM=11 (mV)  Reach (%)
+======  =================  ==========  =========  =================  ==========  =========
+typ     53.9               397.4       16.8       8.27               127.7       61.0
+slow    28.5               355.5       17.9       4.14               116.0       66.0
+fast    88.9               436.4       16.1       14.9               139.2       57.3
+sf      34.4               357.8       18.2       7.30               121.9       62.7
+fs      41.7               358.8       17.5       5.48               121.3       65.1
+======  =================  ==========  =========  =================  ==========  =========
+
+The current columns are the nominal read current at the corner's supply,
+and the TM=11 columns the nominal cell's differential at the enable. The
+threshold shift at the boundary was 390 to 668 mV for the short cell and
+197 to 359 mV for the long one. The runs took 459 and 500 CPU seconds for
+the five corners.
+
+For the datasheet: at TM=11 the screen fails a cell below about 17% of
+nominal read current with the short cell, against about 60% with the long
+cell, so the short cell's faster read and earlier enable are bought with a
+screen that catches defective cells but no longer weak ones.
