@@ -893,7 +893,13 @@ replica column was designed again:
 - The replica wordline still carries a row: two active pass gates and 14
   halves holding zero, and 16 halves holding one.
 - The column holds 48 transistors against 168 before (printed by
-  ``layout/draw_core.py``), with 11 tap pairs on five wells.
+  ``layout/draw_core.py``), with 11 tap pairs on five wells. Its drawn area
+  is 2578 um2 against 3545 um2.
+- The extracted column alone, precharged with its replica wordline low and
+  TM=00, draws 22.3 nA from VDD at fast, 1.32 V and 105 C, against 465 nA
+  for the extracted long column of commit ba3bb1b (a 200 ns transient in
+  standalone ngspice with the corner lines of ``signoff sim``, deck not
+  kept).
 
 Extracted capacitance of each net, all of it to other nets (``signoff
 extract``, commit 1877865):
