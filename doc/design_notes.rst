@@ -848,10 +848,11 @@ Two causes add up. The cell current is still rising with the replica
 wordline early in the discharge, so the femtofarads cut last (seg1, at
 TM=11) cost the most time each. In a trial at 17, 25 and 36 um
 (``build/h/tm2_slow``), a step at slow took 8.7 ps for each femtofarad that
-it removed from seg3 and 13.6 ps for each one from seg1. The segments also couple to each other
-through their spines and channel tracks (seg2 to seg3 8.1 fF, rbl to seg1
-5.9 fF, extracted), and a step loses twice the coupling of the cut segment
-to the nets that still move, so equal wire does not give equal charge.
+it removed from seg3 and 13.6 ps for each one from seg1. The segments also
+couple to each other through their spines and channel tracks (seg2 to seg3
+8.1 fF, rbl to seg1 5.9 fF, extracted), and a step loses twice the coupling
+of the cut segment to the nets that still move, so equal wire does not give
+equal charge.
 
 The wire is now 4, 18 and 37 um on seg1, seg2 and seg3. A trial at 11, 25
 and 44 um gave 84.0 to 90.8 ps at fast and 203.8 to 226.9 ps at slow
@@ -864,10 +865,9 @@ Short-cell replica: Metal1 space at the half cell's input
 
 The kit's DRC in ``signoff run signoff/core.toml`` found two M1.b errors
 (0.14 um against 0.18 um) in the row of active halves (run folder
-``build/h/core6``, commit d4f3841).
-An active half has its input on vdd, so the input stub's via and the
-pull-up's vdd via land on the same track 0.43 um apart, and their pads come
-too close. The input contact moved 0.15 um to the left. The extracted rbl
+``build/h/core6``, commit d4f3841). An active half has its input on vdd, so
+the input stub's via and the pull-up's vdd via land on the same track
+0.43 um apart, and their pads come too close. The input contact moved 0.15 um to the left. The extracted rbl
 and segment capacitances did not change, and the TM steps moved by under
 0.1 ps (``build/h/tm6`` against ``build/h/f_tm``).
 
@@ -1025,7 +1025,7 @@ threshold shift at the boundary was 390 to 668 mV for the short cell and
 197 to 359 mV for the long one. The runs took 459 and 500 CPU seconds for
 the five corners.
 
-For the datasheet: at TM=11 the screen fails a cell below about 17% of
+For the datasheet: at TM=11 the screen fails a cell below about 17% of its
 nominal read current with the short cell, against about 60% with the long
-cell, so the short cell's faster read and earlier enable are bought with a
-screen that catches defective cells but no longer weak ones.
+cell, so the short cell's faster read is bought with a screen that finds
+defective cells rather than weak ones.
