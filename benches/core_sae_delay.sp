@@ -5,18 +5,12 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * REPLICA BITLINE
-* Eight replica cells pull down a bitline whose 52 fF stands for the replica column's rbl and
-* segments at TM=00. The fall from the wordline to vdd/2 then takes about as long as the
-* schematic column's (0.68 ns at typical), and the ramp follows the cell current at every corner.
+* Two replica cells pull down a bitline whose CRBL stands for the replica column's rbl and
+* segments at TM=00, so that the fall from the wordline to vdd/2 takes about as long as on the
+* extracted column (475 ps at typical) and the ramp follows the cell current at every corner.
 Xcell0 vdd cell0 rwl rbl vdd vss bitcell_half
 Xcell1 vdd cell1 rwl rbl vdd vss bitcell_half
-Xcell2 vdd cell2 rwl rbl vdd vss bitcell_half
-Xcell3 vdd cell3 rwl rbl vdd vss bitcell_half
-Xcell4 vdd cell4 rwl rbl vdd vss bitcell_half
-Xcell5 vdd cell5 rwl rbl vdd vss bitcell_half
-Xcell6 vdd cell6 rwl rbl vdd vss bitcell_half
-Xcell7 vdd cell7 rwl rbl vdd vss bitcell_half
-Crbl rbl vss 52f
+Crbl rbl vss 75f
 
 * CONTROLS
 Vrwl rwl_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
