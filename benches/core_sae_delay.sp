@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * REPLICA BITLINE
-* Two replica cells pull down a bitline whose CRBL stands for the replica column's rbl and
+* Two replica cells pull down a bitline whose 75 fF stands for the replica column's rbl and
 * segments at TM=00, so that the fall from the wordline to vdd/2 takes about as long as on the
 * extracted column (475 ps at typical) and the ramp follows the cell current at every corner.
 Xcell0 vdd cell0 rwl rbl vdd vss bitcell_half
