@@ -56,6 +56,16 @@ class DatasheetError(Exception):
 
 
 # READERS
+# TM SCREEN REACH
+# Measured outside CI on the screen_reach bench (design notes, TM screen reach), per corner in
+# CORNERS order. The long-channel cell no longer exists in this tree, so its run cannot be repeated
+# here.
+SCREEN_REACH = {
+    "short": ["16.8", "17.9", "16.1", "18.2", "17.5"],
+    "long": ["61.0", "66.0", "57.3", "62.7", "65.1"],
+}
+
+
 def read_report(path):
     path = Path(path)
     try:
@@ -461,7 +471,7 @@ def write(args):
         "6T cells in 16 rows and 16 columns with a 4:1 column multiplexer on each bit. Every circuit is "
         "hand-written SPICE on sg13_lv devices, for a supply of 1.08 to 1.32 V and -40 to 105 C. Inputs "
         "are captured at the rising edge of CLK. The sense-amplifier enable (SAE) is timed by a replica "
-        "bitline of eight active cells, so the bitline differential at sensing follows the cell current "
+        "bitline of two active cells, so the bitline differential at sensing follows the cell current "
         "over process, voltage and temperature. TM[1:0] cuts the replica load in three steps, so that a "
         "tester can fire the enable early and read the margin that is left.")
     add("")
@@ -524,6 +534,21 @@ def write(args):
         ["Smallest step (ps)"] + [number(value) for value in step_min],
         ["Largest step (ps)"] + [number(value) for value in step_max],
     ]))
+    add("")
+
+    add("The screen's reach is the weakest read current, as a share of the nominal cell's, that still "
+        "fails a read at TM=11, where a read fails when the differential at the enable is under 72 mV (six "
+        "times the specification's 12 mV offset sigma). It was found by raising the threshold of the read "
+        "cell's pass gate on the screen_reach bench (`make screen_reach`, outside CI) on commit 1877865 for "
+        "today's cell and on commit ba3bb1b, the last with the long-channel cell (0.30/1.80, 0.15/1.80, "
+        "0.15/2.00), on 2026-12-25:")
+    add("")
+    add(markdown_table(["Cell"] + list(CORNERS), [["Short channel, this macro (%)"] + SCREEN_REACH["short"],
+                                                  ["Long channel, before (%)"] + SCREEN_REACH["long"]]))
+    add("")
+    add("The short cell reads about six times the current of the long one, so at TM=11 the read pair still "
+        "carries 355 to 436 mV. The screen then fails only cells below about a sixth of nominal current, "
+        "which finds defective cells but not cells weakened by mismatch.")
     add("")
 
     add("## Rows of the specification")
