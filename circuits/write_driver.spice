@@ -1,19 +1,31 @@
 * Write driver, NMOS pull-downs steered by data with a cross-coupled PMOS hold
 .subckt write_driver d wen wr wrb vdd vss
 
-* DATA COMPLEMENT
-Xdbn db d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; one stack gate
-Xdbp db d vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u    ; balanced edges
+* DATA AND ENABLE COMPLEMENTS
+Xdbn db d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; one gate of each steering gate
+Xdbp db d vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u       ; balanced edges
+Xenn enb wen vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; one gate of each steering gate
+Xenp enb wen vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u     ; balanced edges
+
+* STEERING
+* Each pull-down gets its own NOR of the data and the enable complement, so the pull-down is
+* one device instead of a stack under wen, which also takes the big gates off wen.
+Xgwn_a gwr d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u      ; parallel pull-downs
+Xgwn_b gwr enb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u    ; parallel pull-downs
+Xgwp_a xgw d vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.204p ps=3.08u pd=1.54u      ; two in series, 4 um of pull-down gate
+Xgwp_b gwr enb xgw vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.204p ad=0.408p ps=1.54u pd=3.08u    ; the enable arrives last, so it sits at the output
+Xgbn_a gwrb db vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u    ; parallel pull-downs
+Xgbn_b gwrb enb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u   ; parallel pull-downs
+Xgbp_a xgb db vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.204p ps=3.08u pd=1.54u     ; two in series, 4 um of pull-down gate
+Xgbp_b gwrb enb xgb vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.204p ad=0.408p ps=1.54u pd=3.08u   ; the enable arrives last, so it sits at the output
 
 * PULL-DOWNS
-Xwrn wr wen xwr vss sg13_lv_nmos w=1.60u l=0.13u ng=2 as=0.272p ad=0.136p ps=2.28u pd=1.14u   ; two in series with the write mux, still far stronger than a cell pull-up
-Xwrd xwr db vss vss sg13_lv_nmos w=1.60u l=0.13u ng=2 as=0.136p ad=0.272p ps=1.14u pd=2.28u   ; stacked below the enable
-Xwbn wrb wen xwb vss sg13_lv_nmos w=1.60u l=0.13u ng=2 as=0.272p ad=0.136p ps=2.28u pd=1.14u  ; two in series with the write mux, still far stronger than a cell pull-up
-Xwbd xwb d vss vss sg13_lv_nmos w=1.60u l=0.13u ng=2 as=0.136p ad=0.272p ps=1.14u pd=2.28u    ; stacked below the enable
+Xwrn wr gwr vss vss sg13_lv_nmos w=4.00u l=0.13u ng=4 as=0.510p ad=0.340p ps=4.02u pd=2.68u      ; with the 2 um mux, keeps the low line within 20 mV against a flipping cell at sf
+Xwbn wrb gwrb vss vss sg13_lv_nmos w=4.00u l=0.13u ng=4 as=0.510p ad=0.340p ps=4.02u pd=2.68u    ; matched to the true side
 
 * HOLD AND RELEASE
-Xhwr wr wrb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u   ; keeps the high line at vdd, weak so the pull-down wins
-Xhwb wrb wr vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u   ; keeps the high line at vdd, weak so the pull-down wins
+Xhwr wr wrb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u   ; keeps the high line up, weak so the pull-down wins
+Xhwb wrb wr vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u   ; keeps the high line up, weak so the pull-down wins
 Xrwr wr wen vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.102p ps=1.88u pd=0.94u    ; both lines high between writes
 Xrwb wrb wen vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.102p ps=1.88u pd=0.94u   ; both lines high between writes
 .ends write_driver
