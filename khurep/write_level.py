@@ -122,9 +122,9 @@ def judge(table):
         cell_q, cell_qb = table[CELL.format(column, "q")], table[CELL.format(column, "qb")]
         if stored(time, cell_q, cell_qb, float(time[0]), vdd) != value:
             raise WriteLevelError(f"the half-selected cell of column {column} does not start at {value}")
-        for (rise, fall), check in zip(windows, checks):
-            if stored(time, cell_q, cell_qb, check, vdd) != value:
-                figures["half_flips"] += 1
+        if any(stored(time, cell_q, cell_qb, check, vdd) != value for check in checks):
+            figures["half_flips"] += 1
+        for rise, fall in windows:
             for line in (f"v(bl{column})", f"v(blb{column})"):
                 dips.append(vdd - lowest(time, table[line], rise, fall))
     figures["half_dip_mv"] = max(dips) * 1e3
