@@ -163,8 +163,9 @@ Cwire_wsel3 wsel3 vss 13f
 * SLOW WRITE
 * A second column is written 0 through its own mux and driver, held on, while its wordline
 * rises over 200 ns. The flip then comes at the wordline level where the cell gives way, with
-* the low line carrying the cell's current through the mux and the stacked pull-downs, which
+* the low line carrying the cell's current through the mux and the driver's pull-down, which
 * a write timed as in the macro hides: there the cell flips while its line is still falling.
+* A weak cell flips late, on the settled line, so this is the level that eats its margin.
 * The ramp is a bench source on the wordline, as in the snm bench.
 Vramp wl_slow 0 pwl(0 0 20n 0 220n {vdd})
 Xcolumn_slow bl_slow blb_slow wl_slow vdd vss column
@@ -200,6 +201,17 @@ Cwire_wrb_slow wrb_slow vss 5f
 .ic v(xcolumn_slow.xcell8.q)=0 v(xcolumn_slow.xcell8.qb)={vdd} v(xcolumn_slow.xcell9.q)={vdd} v(xcolumn_slow.xcell9.qb)=0 v(xcolumn_slow.xcell10.q)=0 v(xcolumn_slow.xcell10.qb)={vdd} v(xcolumn_slow.xcell11.q)={vdd} v(xcolumn_slow.xcell11.qb)=0
 .ic v(xcolumn_slow.xcell12.q)=0 v(xcolumn_slow.xcell12.qb)={vdd} v(xcolumn_slow.xcell13.q)={vdd} v(xcolumn_slow.xcell13.qb)=0 v(xcolumn_slow.xcell14.q)=0 v(xcolumn_slow.xcell14.qb)={vdd} v(xcolumn_slow.xcell15.q)={vdd} v(xcolumn_slow.xcell15.qb)=0
 .ic v(xgroup.xlatch.state)=0 v(xgroup.xlatch.state_b)={vdd}
+
+* FIGURES
+* khurep.write_level reads write_level.txt. A cell's flip is the crossing of q and qb.
+* - low_bl_mv: bl_slow at its highest from the time wl_slow passes 1% of vdd to the slow
+*   cell's flip, or to the end of the run if it never flips.
+* - errors: written cells (two macro writes and the slow write) that do not hold the written
+*   value at the next wordline rise or at the end of the run, with q and qb at least vdd/2
+*   apart, plus half-selected cells that lose their value at either of those times.
+* - flip_level_mv: the low line at the flip of each macro write, the higher of the two.
+* - half_dip_mv: the deepest fall of a half-selected line below vdd while wl is above vdd/2.
+* - high_bl_mv and path_margin_mv: blb_slow, and vdd less wl_slow, at the slow cell's flip.
 
 .control
 set num_threads=1

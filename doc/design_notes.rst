@@ -831,3 +831,105 @@ e1a6c66 on the same machine, with SIGNOFF PASS for both configurations. The
 five macro runs took 83.6 CPU minutes, the four March runs 36.6, the
 bitline runs 18.3, the model bench 8.1 and the offset runs 6.1 (README, run
 times).
+
+Low bitline lifted by the short pull-up in a write
+--------------------------------------------------
+
+The write mux (0.8 um) and the write driver's two stacked 1.6 um pull-downs
+were sized against the long 0.15/2.0 pull-up. The short 0.15/0.15 pull-up
+sources tens of microamperes through the pass gate into the low bitline while
+the cell is being written, and the snm bench, whose bitline is a source at
+ground, does not see the drop this makes across the mux and the stack.
+
+We measure it on the write bench (``benches/write_level.sp``), which holds a
+column group with four 16-cell columns and the array's 8 fF of bitline wire,
+driven by the timing block, the column decoder and a wordline driver, with
+the loads of the other groups on wl_en, wen, pch_n and the write selects.
+
+- In a write timed as in the macro, the wordline rises about 0.2 ns before
+  wsel, so the written cell is read first and then flips while its low line
+  is still falling. At that moment the low line stood at 93.3 mV at sf and
+  87.4 mV at slow, -40 C.
+- A weak cell flips later, once its line has settled. To show that level the
+  bench writes a second column through its own mux and driver, held on,
+  while a bench source ramps its wordline over 200 ns. The low line's
+  highest level from the start of the ramp to the flip was 40.8 mV at sf and
+  30.1 mV at slow, -40 C, and the cell flipped with the wordline 211.6 mV
+  below VDD at sf.
+
+The write mux is now 2 um (two fingers, bitline on the shared drain), and
+each pull-down is a single 4 um device driven by its own NOR of the data and
+the enable complement, where it was two devices in series under wen. The
+same runs on commit bcf2ca6 (2026-12-25, ``signoff sim signoff/khurep.toml
+write_level --corner sf``, and ``--corner slow --at temp=-40``) give:
+
+=====================================  ==========  ==========  ================  ================
+Figure                                 sf before   sf after    slow -40 before   slow -40 after
+=====================================  ==========  ==========  ================  ================
+Low line, slow write, highest (mV)     40.8        11.85       30.1              8.77
+Wordline below VDD at the flip (mV)    211.6       241.45      238.5             257.87
+Low line at the flip, macro write (mV) 93.3        30.16       87.4              26.6
+=====================================  ==========  ==========  ================  ================
+
+The "before" figures come from the same bench with the two old leaf files
+put back in the working tree for one run each. Both write errors rows read
+0 at both conditions, and the half-selected columns' lines fall to ground
+in every write (1087 mV below VDD at sf) with no half-selected cell
+disturbed.
+
+The wider mux puts 16 um of gate on each write select instead of 6.4 um, so
+wsel's 10-90% rise at sf went from 115 to 161 ps (150 to 217 ps at slow, -40
+C). The stacks' gates left wen, whose rise went from 141 to 94 ps, so wsel
+now crosses VDD/2 12 to 19 ps earlier than before. On the bitline the mux's
+drain grew from 0.136 to 0.170 um2 (perimeter 1.14 to 1.34 um) and its gate
+overlap with the width, an estimated 0.4 fF more on a line of about 20 fF. The read
+pair does not see the write mux.
+
+High bitline below VDD in a write
+---------------------------------
+
+The write mux is an NMOS pass, so the driver's hold PMOS cannot bring the
+high line above VDD less an nMOS threshold, while the cell's low side pulls
+that line down through its pass gate. In the slow write at sf the high line
+stood at 498 mV when the cell flipped (482 mV at slow, -40 C), and in the
+macro write it recovered only to about 0.6 V before the wordline fell. We
+ran the bench's deck of the sf run again in standalone ngspice with the
+slow column's lines taken from sources: the cell flipped with the wordline
+260.7 mV below VDD with both lines ideal, 249.9 mV with only the high line
+ideal and 241.5 mV through the whole path. The high line thus costs about 8
+mV of wordline margin and the low line about 11 mV. We leave the NMOS mux,
+since a full pass gate would need a complementary write select from the
+column decoder on every mux.
+
+Short-channel cell
+------------------
+
+The cell runs at the shortest channels (pull-down 0.30/0.13, pass gate
+0.15/0.13, pull-up 0.15/0.15), a cell ratio of 2 and a pull-up ratio of
+0.87. The snm bench gave these figures at 1.08 V, 30 mismatch samples a
+corner (``signoff sim signoff/khurep.toml snm --corner C --at vdd=1.08
+--samples 30`` on commit 2c148d8, 2026-12-25; the cell has not changed
+since):
+
+======  ==========  ===========  ============  ==========  ===========  ============
+Corner  Read mean   Read sigma   Read -4 sig   WL mean     WL sigma     WL -4 sig
+======  ==========  ===========  ============  ==========  ===========  ============
+typ     193.24      14.30        136.05        349.95      25.35        248.54
+slow    197.60      14.31        140.37        340.73      24.79        241.56
+fast    186.58      14.43        128.88        368.88      25.77        265.80
+sf      232.67      14.47        174.77        272.02      24.72        173.13
+fs      143.09      14.24        86.15         440.96      25.90        337.38
+======  ==========  ===========  ============  ==========  ===========  ============
+
+All figures are in mV. Every read SNM and wordline margin row holds, the
+tightest being read SNM at fs (86 mV against 30) and the wordline margin
+at sf (173 mV against 100). The sigma of the wordline margin is now
+the larger one, near 25 mV at every corner.
+
+On the write bench of commit bcf2ca6 the low bitline's highest level in the
+slow write is 11.85 mV at sf and 8.77 mV at slow, -40 C (rows write_low_bl_sf
+and write_low_bl_slow_cold, at most 20 mV), with no write error at either.
+Through the write path the nominal cell at sf flips with the wordline 241 mV
+below VDD, against 261 mV with ideal bitlines in the same bench (see the two
+entries above), so the wordline margin that the snm bench reports is about
+20 mV better than the macro's write path gives.
