@@ -863,13 +863,13 @@ the enable complement, where it was two devices in series under wen. The
 same runs on commit bcf2ca6 (2026-12-25, ``signoff sim signoff/khurep.toml
 write_level --corner sf``, and ``--corner slow --at temp=-40``) give:
 
-=====================================  ==========  ==========  ================  ================
-Figure                                 sf before   sf after    slow -40 before   slow -40 after
-=====================================  ==========  ==========  ================  ================
-Low line, slow write, highest (mV)     40.8        11.85       30.1              8.77
-Wordline below VDD at the flip (mV)    211.6       241.45      238.5             257.87
-Low line at the flip, macro write (mV) 93.3        30.16       87.4              26.6
-=====================================  ==========  ==========  ================  ================
+=======================================  ==========  ==========  ================  ================
+Figure                                   sf before   sf after    slow -40 before   slow -40 after
+=======================================  ==========  ==========  ================  ================
+Low line, slow write, highest (mV)       40.8        11.85       30.1              8.77
+Wordline below VDD at the flip (mV)      211.6       241.45      238.5             257.87
+Low line at the flip, macro write (mV)   93.3        30.16       87.4              26.6
+=======================================  ==========  ==========  ================  ================
 
 The "before" figures come from the same bench with the two old leaf files
 put back in the working tree for one run each. Both write errors rows read
@@ -933,3 +933,34 @@ Through the write path the nominal cell at sf flips with the wordline 241 mV
 below VDD, against 261 mV with ideal bitlines in the same bench (see the two
 entries above), so the wordline margin that the snm bench reports is about
 20 mV better than the macro's write path gives.
+
+March deck stopped at typical with the short cell
+-------------------------------------------------
+
+With the short cell and the widened write path, march_row at typical
+stopped with "timestep too small" at 216.8 ns (``signoff sim
+signoff/khurep.toml march_row --corner typ``, 2026-12-25, commit b1f77fc,
+884 CPU seconds with the 0.95 V run that the same command made). The
+deck then ran trapezoidal at ``reltol=3e-3``. The cycle was a read: the
+short cell had taken the selected bitlines to ground before the enable
+fired, the replica still being sized for the long cell, and ngspice named
+no node. In a run that saved every node, internal nodes of the flip-flops
+and of the timing block rang by a few millivolts from one time point to
+the next in the last nanosecond before the stop. We ran the deck of that run in standalone
+ngspice to find a setting that holds:
+
+==============================  =======  ==========================
+Options and length of the run   CPU (s)  Result
+==============================  =======  ==========================
+trap, old write path, 230 ns    307      passes 216.8 ns
+trap, ``xmu=0.3``, 230 ns       261      stops at 156.6 ns        
+trap, ``xmu=0.45``, 230 ns      340      passes 216.8 ns
+trap, ``xmu=0.45``, whole run   417      stops at 276.7 ns
+gear, 230 ns                    413      passes
+gear, whole run                 803      fails = 0
+==============================  =======  ==========================
+
+The trapezoidal stops moved with every small change of the circuit or the
+options, so no trapezoidal setting was kept. Both March decks now run Gear
+at ``reltol=3e-3`` with the 200 ps cap, which took about a third more CPU
+time over the first 230 ns (413 against 307 s).
