@@ -2,9 +2,9 @@
 .subckt write_driver d wen wr wrb vdd vss
 
 * DATA AND ENABLE COMPLEMENTS
-Xdbn db d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; one gate of each steering gate
+Xdbn db d vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; drives the complement side's steering gate
 Xdbp db d vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u       ; balanced edges
-Xenn enb wen vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; one gate of each steering gate
+Xenn enb wen vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; drives both steering gates
 Xenp enb wen vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u     ; balanced edges
 
 * STEERING
