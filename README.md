@@ -353,8 +353,9 @@ in, on the cores that the short runs had left, and ended last.
 The macro bench runs trapezoidal at `reltol=3e-4` with its 200 ps cap,
 `abstol=1e-10`, `vntol=1e-4` and `noopiter`, which keeps its access time
 within 0.7% of Gear at `reltol=1e-4` at every corner (design notes). The
-March decks run trapezoidal at `reltol=3e-3` with the same cap, since they
-judge levels at the CLK fall after each read.
+March decks run at `reltol=3e-3` with the same cap, since they judge levels
+at the CLK fall after each read, and with Gear integration since the
+short-channel cell, where trapezoidal stopped at typical (design notes).
 
 ## Benches at every corner
 
