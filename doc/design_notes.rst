@@ -883,7 +883,15 @@ C). The stacks' gates left wen, whose rise went from 141 to 94 ps, so wsel
 now crosses VDD/2 12 to 19 ps earlier than before. On the bitline the mux's
 drain grew from 0.136 to 0.170 um2 (perimeter 1.14 to 1.34 um) and its gate
 overlap with the width, an estimated 0.4 fF more on a line of about 20 fF. The read
-pair does not see the write mux.
+pair does not see the write mux. On the bitline bench at typ without
+mismatch (its deck from ``signoff sim ... bitline --corner typ --samples 0``,
+run standalone with the read pair written out, once with each mux), the read
+pair reached 100 mV apart 95.4 ps after the wordline's VDD/2 crossing
+against 93.9 ps with the 0.8 um mux, and 200 mV after 157.3 against 154.8
+ps. The macro bench at sf on the new write path (``signoff sim
+signoff/khurep.toml macro --corner sf``, working tree of commit 4eaad13)
+read the whole pattern back with no error, an access time of 2.3151 ns and
+130.76 uA, in 1089 CPU seconds.
 
 High bitline below VDD in a write
 ---------------------------------
@@ -963,4 +971,20 @@ gear, whole run                 803      fails = 0
 The trapezoidal stops moved with every small change of the circuit or the
 options, so no trapezoidal setting was kept. Both March decks now run Gear
 at ``reltol=3e-3`` with the 200 ps cap, which took about a third more CPU
-time over the first 230 ns (413 against 307 s).
+time over the first 230 ns (413 against 307 s). The committed decks then gave
+fails = 0 in every run of ``signoff sim signoff/khurep.toml`` (2026-12-25,
+on commit 556e49b and on the working tree of 4eaad13, whose circuits and
+decks are the same):
+
+==============  ===================  ========
+Deck            Condition            CPU (s)
+==============  ===================  ========
+march_row       typ                  781
+march_row       slow, 0.95 V, -40 C  694
+march_row       sf                   851
+march_row_late  typ                  785
+==============  ===================  ========
+
+Before the change, with the trapezoidal deck, march_row at slow, 0.95 V
+and -40 C had also given fails = 0 on the new write path, in 590 CPU
+seconds.
