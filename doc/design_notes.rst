@@ -973,8 +973,8 @@ options, so no trapezoidal setting was kept. Both March decks now run Gear
 at ``reltol=3e-3`` with the 200 ps cap, which took about a third more CPU
 time over the first 230 ns (413 against 307 s). The committed decks then gave
 fails = 0 in every run of ``signoff sim signoff/khurep.toml`` (2026-12-25,
-on commit 556e49b and on the working tree of 4eaad13, whose circuits and
-decks are the same):
+on commits 556e49b to ebcf440, between which only comments, the README and
+the wording of rows changed):
 
 ==============  ===================  ========
 Deck            Condition            CPU (s)
