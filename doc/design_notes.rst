@@ -893,6 +893,17 @@ signoff/khurep.toml macro --corner sf``, working tree of commit 4eaad13)
 read the whole pattern back with no error, an access time of 2.3151 ns and
 130.76 uA, in 1089 CPU seconds.
 
+The single 4 um pull-downs cost standby leakage, since between writes both
+sit off with the full supply across them while the release devices hold the
+write pair high. One write driver and one mux, with the bitlines and read
+pair held at the supply, D low and wen low, drew 44.9 nA at ff, 1.32 V and
+105 C against 8.8 nA with the stacked pull-downs (standalone ngspice, kit
+models, average supply current from 150 to 200 ns of a transient), so the
+four drivers add about 0.14 uA to the macro at the standby corner. A wider
+mux with narrower pull-downs would give back part of it at the same low-line
+level, since the mux has no voltage across it in standby; this was not
+tried.
+
 High bitline below VDD in a write
 ---------------------------------
 
