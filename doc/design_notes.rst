@@ -984,8 +984,8 @@ options, so no trapezoidal setting was kept. Both March decks now run Gear
 at ``reltol=3e-3`` with the 200 ps cap, which took about a third more CPU
 time over the first 230 ns (413 against 307 s). The committed decks then gave
 fails = 0 in every run of ``signoff sim signoff/khurep.toml`` (2026-12-25,
-on commits 556e49b to ebcf440, between which only comments, the README and
-the wording of rows changed):
+on commits 556e49b to b8b01cb, between which only comments, the README,
+the design notes and the wording of rows changed):
 
 ==============  ===================  ========
 Deck            Condition            CPU (s)
@@ -994,6 +994,7 @@ march_row       typ                  781
 march_row       slow, 0.95 V, -40 C  694
 march_row       sf                   851
 march_row_late  typ                  785
+march_row_late  slow, 0.95 V, -40 C  899
 ==============  ===================  ========
 
 Before the change, with the trapezoidal deck, march_row at slow, 0.95 V
