@@ -904,7 +904,8 @@ replica column was designed again:
 Extracted capacitance of each net, all of it to other nets (``signoff
 extract``, commit 1877865):
 
-=====  ========  ==========================================================
+=====  ========  ===================================================
+
 Net    Total     Largest parts
 =====  ========  ==========================================================
 rbl    13.9 fF   vss 3.9, seg1 5.9, seg2 1.4
@@ -1029,3 +1030,172 @@ For the datasheet: at TM=11 the screen fails a cell below about 17% of its
 nominal read current with the short cell, against about 60% with the long
 cell, so the short cell's faster read is bought with a screen that finds
 defective cells rather than weak ones.
+=======
+Low bitline lifted by the short pull-up in a write
+--------------------------------------------------
+
+The write mux (0.8 um) and the write driver's two stacked 1.6 um pull-downs
+were sized against the long 0.15/2.0 pull-up. The short 0.15/0.15 pull-up
+sources tens of microamperes through the pass gate into the low bitline while
+the cell is being written, and the snm bench, whose bitline is a source at
+ground, does not see the drop this makes across the mux and the stack.
+
+We measure it on the write bench (``benches/write_level.sp``), which holds a
+column group with four 16-cell columns and the array's 8 fF of bitline wire,
+driven by the timing block, the column decoder and a wordline driver, with
+the loads of the other groups on wl_en, wen, pch_n and the write selects.
+
+- In a write timed as in the macro, the wordline rises about 0.2 ns before
+  wsel, so the written cell is read first and then flips while its low line
+  is still falling. At that moment the low line stood at 93.3 mV at sf and
+  87.4 mV at slow, -40 C.
+- A weak cell flips later, once its line has settled. To show that level the
+  bench writes a second column through its own mux and driver, held on,
+  while a bench source ramps its wordline over 200 ns. The low line's
+  highest level from the start of the ramp to the flip was 40.8 mV at sf and
+  30.1 mV at slow, -40 C, and the cell flipped with the wordline 211.6 mV
+  below VDD at sf.
+
+The write mux is now 2 um (two fingers, bitline on the shared drain), and
+each pull-down is a single 4 um device driven by its own NOR of the data and
+the enable complement, where it was two devices in series under wen. The
+same runs on commit bcf2ca6 (2026-12-25, ``signoff sim signoff/khurep.toml
+write_level --corner sf``, and ``--corner slow --at temp=-40``) give:
+
+=======================================  ==========  ==========  ================  ================
+Figure                                   sf before   sf after    slow -40 before   slow -40 after
+=======================================  ==========  ==========  ================  ================
+Low line, slow write, highest (mV)       40.8        11.85       30.1              8.77
+Wordline below VDD at the flip (mV)      211.6       241.45      238.5             257.87
+Low line at the flip, macro write (mV)   93.3        30.16       87.4              26.6
+=======================================  ==========  ==========  ================  ================
+
+The "before" figures come from the same bench with the two old leaf files
+put back in the working tree for one run each. Both write errors rows read
+0 at both conditions, and the half-selected columns' lines fall to ground
+in every write (1087 mV below VDD at sf) with no half-selected cell
+disturbed.
+
+The wider mux puts 16 um of gate on each write select instead of 6.4 um, so
+wsel's 10-90% rise at sf went from 115 to 161 ps (150 to 217 ps at slow, -40
+C). The stacks' gates left wen, whose rise went from 141 to 94 ps, so wsel
+now crosses VDD/2 12 to 19 ps earlier than before. On the bitline the mux's
+drain grew from 0.136 to 0.170 um2 (perimeter 1.14 to 1.34 um) and its gate
+overlap with the width, an estimated 0.4 fF more on a line of about 20 fF. The read
+pair does not see the write mux. On the bitline bench at typ without
+mismatch (its deck from ``signoff sim ... bitline --corner typ --samples 0``,
+run standalone with the read pair written out, once with each mux), the read
+pair reached 100 mV apart 95.4 ps after the wordline's VDD/2 crossing
+against 93.9 ps with the 0.8 um mux, and 200 mV after 157.3 against 154.8
+ps. The macro bench at sf on the new write path (``signoff sim
+signoff/khurep.toml macro --corner sf``, working tree of commit 4eaad13)
+read the whole pattern back with no error, an access time of 2.3151 ns and
+130.76 uA, in 1089 CPU seconds.
+
+The single 4 um pull-downs cost standby leakage, since between writes both
+sit off with the full supply across them while the release devices hold the
+write pair high. One write driver and one mux, with the bitlines and read
+pair held at the supply, D low and wen low, drew 44.9 nA at ff, 1.32 V and
+105 C against 8.8 nA with the stacked pull-downs (standalone ngspice, kit
+models, average supply current from 150 to 200 ns of a transient), so the
+four drivers add about 0.14 uA to the macro at the standby corner. A wider
+mux with narrower pull-downs would give back part of it at the same low-line
+level, since the mux has no voltage across it in standby; this was not
+tried.
+
+High bitline below VDD in a write
+---------------------------------
+
+The write mux is an NMOS pass, so the driver's hold PMOS cannot bring the
+high line above VDD less an nMOS threshold, while the cell's low side pulls
+that line down through its pass gate. In the slow write at sf the high line
+stood at 498 mV when the cell flipped (482 mV at slow, -40 C), and in the
+macro write it recovered only to about 0.6 V before the wordline fell. We
+ran the bench's deck of the sf run again in standalone ngspice with the
+slow column's lines taken from sources: the cell flipped with the wordline
+260.7 mV below VDD with both lines ideal, 249.9 mV with only the high line
+ideal and 241.5 mV through the whole path. The high line thus costs about 8
+mV of wordline margin and the low line about 11 mV. We leave the NMOS mux,
+since a full pass gate would need a complementary write select from the
+column decoder on every mux.
+
+Short-channel cell
+------------------
+
+The cell runs at the shortest channels (pull-down 0.30/0.13, pass gate
+0.15/0.13, pull-up 0.15/0.15), a cell ratio of 2 and a pull-up ratio of
+0.87. The snm bench gave these figures at 1.08 V, 30 mismatch samples a
+corner (``signoff sim signoff/khurep.toml snm --corner C --at vdd=1.08
+--samples 30`` on commit 2c148d8, 2026-12-25; the cell has not changed
+since):
+
+======  ==========  ===========  ============  ==========  ===========  ============
+Corner  Read mean   Read sigma   Read -4 sig   WL mean     WL sigma     WL -4 sig
+======  ==========  ===========  ============  ==========  ===========  ============
+typ     193.24      14.30        136.05        349.95      25.35        248.54
+slow    197.60      14.31        140.37        340.73      24.79        241.56
+fast    186.58      14.43        128.88        368.88      25.77        265.80
+sf      232.67      14.47        174.77        272.02      24.72        173.13
+fs      143.09      14.24        86.15         440.96      25.90        337.38
+======  ==========  ===========  ============  ==========  ===========  ============
+
+All figures are in mV. Every read SNM and wordline margin row holds, the
+tightest being read SNM at fs (86 mV against 30) and the wordline margin
+at sf (173 mV against 100). The sigma of the wordline margin is now
+the larger one, near 25 mV at every corner.
+
+On the write bench of commit bcf2ca6 the low bitline's highest level in the
+slow write is 11.85 mV at sf and 8.77 mV at slow, -40 C (rows write_low_bl_sf
+and write_low_bl_slow_cold, at most 20 mV), with no write error at either.
+Through the write path the nominal cell at sf flips with the wordline 241 mV
+below VDD, against 261 mV with ideal bitlines in the same bench (see the two
+entries above), so the wordline margin that the snm bench reports is about
+20 mV better than the macro's write path gives.
+
+March deck stopped at typical with the short cell
+-------------------------------------------------
+
+With the short cell and the widened write path, march_row at typical
+stopped with "timestep too small" at 216.8 ns (``signoff sim
+signoff/khurep.toml march_row --corner typ``, 2026-12-25, commit b1f77fc,
+884 CPU seconds with the 0.95 V run that the same command made). The
+deck then ran trapezoidal at ``reltol=3e-3``. The cycle was a read: the
+short cell had taken the selected bitlines to ground before the enable
+fired, the replica still being sized for the long cell, and ngspice named
+no node. In a run that saved every node, internal nodes of the flip-flops
+and of the timing block rang by a few millivolts from one time point to
+the next in the last nanosecond before the stop. We ran the deck of that run in standalone
+ngspice to find a setting that holds:
+
+==============================  =======  ==========================
+Options and length of the run   CPU (s)  Result
+==============================  =======  ==========================
+trap, old write path, 230 ns    307      passes 216.8 ns
+trap, ``xmu=0.3``, 230 ns       261      stops at 156.6 ns        
+trap, ``xmu=0.45``, 230 ns      340      passes 216.8 ns
+trap, ``xmu=0.45``, whole run   417      stops at 276.7 ns
+gear, 230 ns                    413      passes
+gear, whole run                 803      fails = 0
+==============================  =======  ==========================
+
+The trapezoidal stops moved with every small change of the circuit or the
+options, so no trapezoidal setting was kept. Both March decks now run Gear
+at ``reltol=3e-3`` with the 200 ps cap, which took about a third more CPU
+time over the first 230 ns (413 against 307 s). The committed decks then gave
+fails = 0 in every run of ``signoff sim signoff/khurep.toml`` (2026-12-25,
+on commits 556e49b to b8b01cb, between which only comments, the README,
+the design notes and the wording of rows changed):
+
+==============  ===================  ========
+Deck            Condition            CPU (s)
+==============  ===================  ========
+march_row       typ                  781
+march_row       slow, 0.95 V, -40 C  694
+march_row       sf                   851
+march_row_late  typ                  785
+march_row_late  slow, 0.95 V, -40 C  899
+==============  ===================  ========
+
+Before the change, with the trapezoidal deck, march_row at slow, 0.95 V
+and -40 C had also given fails = 0 on the new write path, in 590 CPU
+seconds.
