@@ -904,8 +904,7 @@ replica column was designed again:
 Extracted capacitance of each net, all of it to other nets (``signoff
 extract``, commit 1877865):
 
-=====  ========  ===================================================
-
+=====  ========  ==========================================================
 Net    Total     Largest parts
 =====  ========  ==========================================================
 rbl    13.9 fF   vss 3.9, seg1 5.9, seg2 1.4
