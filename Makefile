@@ -38,6 +38,7 @@ generate:
 	$(PYTHON) scripts/gen_macro.py --bench clock_high benches/clock_high.sp
 	$(PYTHON) scripts/gen_macro.py --bench model benches/model_macro.sp
 	$(PYTHON) scripts/gen_standby.py benches/standby.sp
+	$(PYTHON) scripts/gen_standby.py --bench budget benches/leakage_budget.sp
 	$(PYTHON) scripts/gen_march_row.py benches/march_row.sp
 	$(PYTHON) scripts/gen_march_row.py --bench march_row_late benches/march_row_late.sp
 	$(PYTHON) scripts/gen_bitline_wave.py benches/bitline.sp benches/bitline_wave.sp
