@@ -125,7 +125,7 @@ Cwire_a5_q a5_q vss 3f
 
 .control
 set num_threads=1
-save clk wl_en wl0 rwl pch_n
+save clk wl_en wl0 rwl pch_n ren
 tran 5p 9n
 meas tran clk_rise when v(clk)=$&half rise=1
 meas tran clk_fall when v(clk)=$&half fall=1
@@ -140,8 +140,10 @@ meas tran wl_mid_fall when v(wl0)=$&half fall=1 td=1.5n
 meas tran wl_high_fall when v(wl0)=$&high fall=1 td=1.5n
 meas tran wl_low_fall when v(wl0)=$&low fall=1 td=1.5n
 
-* PRECHARGE AFTER THE ROW
+* PRECHARGE AND READ SELECT
 meas tran pch_on when v(pch_n)=$&half fall=1 td=4n
+meas tran pch_off when v(pch_n)=$&high rise=1 td=1.5n
+meas tran ren_rise when v(ren)=$&half rise=1 td=1.5n
 
 * REPLICA WORDLINE
 meas tran rwl_mid_rise when v(rwl)=$&half rise=1 td=1.5n
@@ -153,13 +155,16 @@ meas tran rwl_low_fall when v(rwl)=$&low fall=1 td=1.5n
 
 * FIGURES
 * Delays are from wl_en at half the supply, edges from 10% to 90% of it. The precharge margin
-* runs from row 0 at 10% of the supply to pch_n at half of it, both falling.
+* runs from row 0 at 10% of the supply to pch_n at half of it, both falling. The precharge is
+* off ahead of the row by the time from pch_n at 90% to row 0 at 10%, both rising.
 let clk_to_wl_ps = (wl_mid_rise - clk_rise) * 1e12
 let wl_on_ps = (wl_mid_rise - en_rise) * 1e12
 let wl_rise_ps = (wl_high_rise - wl_low_rise) * 1e12
 let wl_off_ps = (wl_mid_fall - en_fall) * 1e12
 let wl_fall_ps = (wl_low_fall - wl_high_fall) * 1e12
 let precharge_margin_ps = (pch_on - wl_low_fall) * 1e12
+let precharge_lead_ps = (wl_low_rise - pch_off) * 1e12
+let ren_on_ps = (ren_rise - en_rise) * 1e12
 let rwl_on_ps = (rwl_mid_rise - en_rise) * 1e12
 let rwl_rise_ps = (rwl_high_rise - rwl_low_rise) * 1e12
 let rwl_off_ps = (rwl_mid_fall - en_fall) * 1e12
@@ -170,6 +175,8 @@ echo "wl_rise_ps = $&wl_rise_ps"
 echo "wl_off_ps = $&wl_off_ps"
 echo "wl_fall_ps = $&wl_fall_ps"
 echo "precharge_margin_ps = $&precharge_margin_ps"
+echo "precharge_lead_ps = $&precharge_lead_ps"
+echo "ren_on_ps = $&ren_on_ps"
 echo "rwl_on_ps = $&rwl_on_ps"
 echo "rwl_rise_ps = $&rwl_rise_ps"
 echo "rwl_off_ps = $&rwl_off_ps"

@@ -17,5 +17,5 @@ Xpd yb b xp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.17p as=0.17p pd=2.34u ps=2.3
 
 * OUTPUT
 Xyn y yb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; drives a flip-flop input and wire
-Xyp y yb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; balanced edges
+Xyp y yb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; off in standby with the inputs low, 0.2u long for leakage; D has half a period of setup
 .ends mux2

@@ -15,7 +15,7 @@ Xrdn_b xrd web vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.132p ps=
 Xrdp_a rdn ce vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.085p ps=1.68u pd=0.84u       ; parallel pull-ups
 Xrdp_b rdn web vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.085p ps=1.68u pd=0.84u      ; parallel pull-ups
 Xrd_n rd rdn vss vss sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u        ; replica wordline driver, SAE gate and two local gates
-Xrd_p rd rdn vdd vdd sg13_lv_pmos w=1.60u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u        ; balanced edges
+Xrd_p rd rdn vdd vdd sg13_lv_pmos w=1.60u l=0.20u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u   ; off in standby, 0.2u long for leakage; rd settles well before wl_en
 
 * DECODE TRACKING DELAY
 * Long channels make this chain follow the flip-flop and decoder delay, which it must
@@ -66,13 +66,13 @@ Xrn_b xre rd vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.132p ps=1.
 Xrp_a renn wl_en vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.085p ps=1.68u pd=0.84u    ; parallel pull-ups
 Xrp_b renn rd vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.085p ps=1.68u pd=0.84u       ; parallel pull-ups
 Xro_n ren renn vss vss sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u      ; four decode gates and 4 fF of wire
-Xro_p ren renn vdd vdd sg13_lv_pmos w=1.60u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u      ; balanced edges
+Xro_p ren renn vdd vdd sg13_lv_pmos w=1.60u l=0.20u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u   ; off in standby, 0.2u long for leakage; the mux opens long before sae
 Xwn_a wenn wl_en xwe vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.132p ad=0.204p ps=1.04u pd=1.88u    ; two in series
 Xwn_b xwe we vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.132p ps=1.88u pd=1.04u        ; two in series
 Xwp_a wenn wl_en vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.085p ps=1.68u pd=0.84u    ; parallel pull-ups
 Xwp_b wenn we vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.085p ps=1.68u pd=0.84u       ; parallel pull-ups
 Xwo_n wen wenn vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u      ; four decode gates, four write drivers and wire
-Xwo_p wen wenn vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=2 as=0.408p ad=0.204p ps=3.08u pd=1.54u      ; balanced edges
+Xwo_p wen wenn vdd vdd sg13_lv_pmos w=2.40u l=0.20u ng=2 as=0.408p ad=0.204p ps=3.08u pd=1.54u   ; off in standby, 0.2u long for leakage; the write has the whole wordline
 
 * WORDLINE RELEASE DELAY
 * Precharge must wait until the far end of every wordline is low, so wl_en is
@@ -93,5 +93,5 @@ Xpn_b pchi wl_en_d vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 as=0.068p ad=0.136p
 Xpp_a xpc clk_int vdd vdd sg13_lv_pmos w=1.60u l=0.13u ng=1 as=0.544p ad=0.352p ps=3.88u pd=2.04u    ; two in series
 Xpp_b pchi wl_en_d xpc vdd sg13_lv_pmos w=1.60u l=0.13u ng=1 as=0.352p ad=0.544p ps=2.04u pd=3.88u   ; two in series
 Xpo_n pch_n pchi vss vss sg13_lv_nmos w=2.00u l=0.13u ng=2 as=0.340p ad=0.170p ps=2.68u pd=1.34u     ; 20 precharge cells, the replica and 15 fF of wire
-Xpo_p pch_n pchi vdd vdd sg13_lv_pmos w=4.00u l=0.13u ng=2 as=0.680p ad=0.340p ps=4.68u pd=2.34u     ; balanced edges
+Xpo_p pch_n pchi vdd vdd sg13_lv_pmos w=4.00u l=0.20u ng=2 as=0.680p ad=0.340p ps=4.68u pd=2.34u   ; off in standby, 0.2u long for leakage; precharge ends well before wl_en
 .ends timing_control

@@ -4,10 +4,12 @@
 * GATE
 Xgna wlb wl_en gx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.22p pd=2.68u ps=2.44u   ; wl_en arrives last, so it sits at the output
 Xgnb gx sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.22p as=0.34p pd=2.44u ps=2.68u   ; wl_en arrives last, so it sits at the output
-Xgpa wlb wl_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.17p as=0.34p pd=2.34u ps=2.68u   ; drives the output stage
-Xgpb wlb sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.17p as=0.34p pd=2.34u ps=2.68u   ; drives the output stage
+Xgpa wlb wl_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.136p as=0.272p pd=1.94u ps=2.28u   ; ends the row, narrow to keep 17 gates off wl_en
+Xgpb wlb sel vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.136p as=0.272p pd=1.94u ps=2.28u   ; matched to gpa
 
 * OUTPUT STAGE
-Xon wl wlb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   ; ends the row quickly after sae
-Xop wl wlb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u   ; about 90 fF of long pass gates and wire
+* The pull-up is off in standby in every row, so its width is the driver's leakage. At 0.2 um
+* it leaks about a quarter of a minimum-length device at fast and 105 C.
+Xon wl wlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; ends the row quickly after sae
+Xop wl wlb vdd vdd sg13_lv_pmos w=2.4u l=0.2u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u   ; 32 short pass gates and 13 fF of wire
 .ends wl_driver
