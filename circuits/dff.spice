@@ -29,7 +29,7 @@ Xp10 sf clki s1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.026p as=0.026p pd=0.6
 
 * OUTPUTS
 Xn11 q s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; drives a predecoder and wire
-Xp11 q s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; balanced edges against n11
+Xp11 q s1 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; off in standby with q low, 0.2u long for leakage
 Xn12 qn s2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; qn has no load in the macro, minimum for leakage
 Xp12 qn s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; minimum, as n12
 .ends dff
