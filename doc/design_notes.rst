@@ -831,3 +831,160 @@ e1a6c66 on the same machine, with SIGNOFF PASS for both configurations. The
 five macro runs took 83.6 CPU minutes, the four March runs 36.6, the
 bitline runs 18.3, the model bench 8.1 and the offset runs 6.1 (README, run
 times).
+
+Standby leakage: the third attempt
+----------------------------------
+
+The third recorded attempt on the standby stretch row starts from the
+short-channel cell and budgets the whole macro block by block. The budget
+deck (``benches/leakage_budget.sp``, typed out by ``scripts/gen_standby.py
+--bench budget`` from the macro, column group and replica path netlists)
+gives every block its own supply and ground, each tied to the rail through a
+0 V source. It starts in the state that the standby bench reaches (address 0
+holding the word written before standby, the flip-flops holding the idle
+cycle's inputs, the output latches holding the last read, the done latch
+clear) and averages each source over 100 to 200 ns with CLK and CE low.
+Its total matched the standby bench to 0.04% before the changes and to
+0.01% after them, and it counted no storage node off its rail.
+
+The first budget deck ran the standby bench's whole pattern and did not
+finish in 20 minutes. On the first 12 ns of the pattern, standalone, Newton
+took 16 to 33 iterations a time point with the block sources in place
+against about 3 with the blocks on the shared rails, and Gear, a looser
+``abstol`` and looser tolerances did not bring it down. The deck now starts
+in the standby state and runs only the still window, in about 6 CPU
+minutes.
+
+Every figure below is at fast, 1.32 V and 105 C, from ``signoff sim``
+(2026-12-25). Before is the short cell of commit 2c148d8 with the budget
+deck of this entry (run folders ``build/h/budget_before2`` and
+``build/h/standby_before``), after is commit f629064 (``build/h/budget_p11``
+and ``build/h/standby_p11``). The current is each block's supply current.
+The array's ground also returns 282 nA that its pass gates draw from the
+precharged bitlines, which the precharge devices deliver, so that share of
+the array stands in the precharge row.
+
+===============================================  ==========  =========
+Block (instances)                                Before, nA  After, nA
+===============================================  ==========  =========
+Array, cells from VDD (256)                      606.0       606.1
+Precharge, bitline leakage into the array (20)   286.9       286.8
+Column mux (16)                                  0.0         0.0
+Sense amplifiers (4)                             32.0        32.0
+Output latches (4)                               121.9       121.9
+Write drivers (4)                                41.6        41.6
+Wordline drivers (16)                            598.0       100.9
+Replica wordline driver                          37.2        6.1
+Replica wordline load (24 halves)                27.6        27.6
+Replica column, old drawing (1)                  465.5       465.5
+SAE driver (1)                                   49.2        49.2
+Input flip-flops (14)                            343.5       248.5
+Timing block (1)                                 213.4       159.3
+Row decoder (1)                                  97.0        97.0
+Column decoder (1)                               90.5        90.5
+BIST input multiplexers (12)                     151.4       90.9
+Sum of the blocks                                3161.5      2423.9
+Standby bench, i_leak_ua                         3160.3      2423.8
+===============================================  ==========  =========
+
+The replica column is simulated from its drawn layout, which still holds
+the long-channel cell (eight active cells, eight idle and 34 dummy halves),
+so its 465.5 nA is not the short replica's figure.
+
+Changes
+~~~~~~~
+
+Leakage in standby is the width of the devices that are off. Single
+devices in standalone ngspice with the kit's ff models at 1.32 V and 105 C
+(W = 1 um) show that a sg13_lv pMOS leaks 8.2 nA/um at 0.13 um, 2.1 at
+0.2 um and 1.2 at 0.3 um, while the nMOS leaks 3.7 nA/um at 0.13 um and more
+at longer channels (19.7 at 0.3 um). So the changes narrow or lengthen the
+pMOS that are off in standby, on edges that no access waits for.
+
+- Wordline driver. A row is now 32 short pass gates and 13 fF of wire
+  instead of about 90 fF. The output pull-up goes from 5 um at 0.13 um to
+  2.4 um at 0.2 um, the pull-down from 2 um to 1 um and the gate's pMOS from
+  1 um to 0.8 um. A driver leaks 6.1 nA with its row unselected, against
+  37.2 nA. The replica wordline uses the same driver.
+- Timing block. The pull-ups of rd, ren, wen and pch_n are 0.2 um long. rd
+  settles long before wl_en, ren opens the read mux long before sae, the
+  write has the whole wordline, and the precharge is off about 700 ps ahead
+  of the row at slow.
+- Flip-flop. qn has no load in the macro or any bench, so its inverter is
+  minimum size. The q pull-up (1 um, off with q low) is 0.2 um long, which
+  took the 14 flip-flops from 321 to 249 nA. It sits on the address path
+  that the decode tracking delay covers, and the decode bench still gave 0
+  wrong wordlines at all five corners with it (``build/h/decode_p11_*``).
+- BIST input multiplexer. Its output pull-up is 0.2 um long, since D has
+  half a period of setup.
+
+The wordline edges, from the short deck ``benches/wl_edge.sp`` (a read of
+row 0 from the CLK pin, with its flip-flops, timing block, decoder, the 17
+drivers and a row's load on row 0 and on the replica wordline) at slow
+(run folders ``build/h/wl_edge_before3``, on a copy of commit 3262597, and
+``build/h/wl_edge_p11``, commit f629064):
+
+====================================================  ======  =====
+Slow, ps                                              Before  After
+====================================================  ======  =====
+CLK to row 0 at half the supply                       1283.6  1300.5
+wl_en to row 0, rising                                175.0   196.9
+Row 0 rise, 10 to 90%                                 82.1    155.1
+wl_en to row 0, falling                               208.6   227.7
+Row 0 fall, 90 to 10%                                 92.1    125.2
+Row 0 low to precharge on                             268.4   257.6
+Precharge off to row 0 rising                         764.6   700.5
+wl_en to ren                                          147.1   172.7
+wl_en to the replica wordline, rising                 174.4   196.5
+====================================================  ======  =====
+
+The row reaches half the supply 17 ps later, and the replica wordline moves
+with it. The decode bench gave 0 wrong wordlines at typ, slow, fast, sf and
+fs at commits 34786c1 and f629064 (``build/h/decode_after_*`` and
+``build/h/decode_p11_*``). The macro bench at slow on commit 34786c1 read
+the whole pattern with no error, with an access time of 3.5802 ns and
+119.59 uA (``build/h/macro_after_slow``, 1009 CPU seconds). The standby
+bench read back both words after its window with no error, before and
+after.
+
+Result and what is left
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The standby bench reads 2.4238 uA against the stretch limit of 2 uA, with
+nodes_off_rail = 0 and read_errors = 0 (3.1603 uA before, 2.4965 uA at
+commit 34786c1 without the flip-flop's q pull-up). The row is not met, and
+it stays on the pending list. The 0.42 uA still over is where the budget
+says:
+
+- Replica column. The drawn column still holds the long cell and leaks
+  465.5 nA. A short replica with one or two active cells and its segment
+  charge in wire would hold about 16 halves on rbl, at about 1.1 nA each
+  from rbl and 1.2 nA from VDD, plus its switches and precharge, near
+  70 to 100 nA by that count. That is about 0.37 uA less, which leaves the
+  macro near 2.06 uA.
+- Array source. A one-cell probe at the same corner (bodies on the
+  substrate, bitlines at VDD, wordline at ground) gives 3.47 nA a cell with
+  the source at ground, 2.40 nA at 0.05 V, 1.99 nA at 0.1 V and 1.77 nA at
+  0.15 V (standalone ngspice, kit ff models), so at 0.1 V the array would
+  take about 510 nA instead of 888. With the nMOS bodies on the source, as
+  bitcell.spice has them, the cell takes 2.38 nA at 0.1 V. The whole array
+  in the same probe, bodies on the source and its source held only by a
+  diode-connected nMOS, settles at 0.273 V with a 1 um diode, 0.200 V with
+  4 um, 0.160 V with 12 um and 0.123 V with 24 um, and then draws 589 nA
+  against 889 nA with the source at ground. Every storage node at 0 sits at
+  the source, and the standby bench counts a node above 10% of the supply
+  (0.132 V) as off its rail, so the clamp must be about 24 um or more. A
+  footer that carries a row's read current (16 short cells, about 1.4 mA at
+  fast) with a drop of a few millivolts is another 20 to 40 um, on from the
+  CLK rise that captures CE and fully on before the row rises (0.55 ns at
+  fast). The replica column's cells belong on the same source, so that the
+  enable sees the drop that the array sees: a port for its cells' ground on
+  replica_column and replica_path. The first read after standby must be
+  right, and every read row must be measured again. With both the short
+  replica and the bias, the estimate for the sum is about 1.75 uA.
+- Column decoder. The four write-select pull-ups (2 um, off in standby)
+  are about 66 nA of its 91 nA. At 0.2 um they would save about 50 nA, at
+  the cost of a later write select, which only the March and macro benches
+  would show.
+- Output latches, the row decoder and the SAE driver take 122, 97 and
+  49 nA, all on edges that the access waits for.
