@@ -194,8 +194,8 @@ STANDBY_WORD = 0b0101
 
 
 def standby_state():
-    """Initial conditions of the standby state, and the checks on them."""
-    written = [word for word in pattern.initial_words()]
+    """Initial conditions of the standby state."""
+    written = list(pattern.initial_words())
     written[0] = STANDBY_WORD
     lines = ["* CELL CONTENTS", "* Address 0 holds the word written before standby."]
     lines += gen_macro.initial_cells(written)
@@ -287,6 +287,7 @@ def budget_deck():
         lines += [f'echo "vdd_{block}_ua = $&vdd_{block}_ua"', f'echo "vss_{block}_ua = $&vss_{block}_ua"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
