@@ -941,11 +941,36 @@ wl_en to the replica wordline, rising                 174.4   196.5
 The row reaches half the supply 17 ps later, and the replica wordline moves
 with it. The decode bench gave 0 wrong wordlines at typ, slow, fast, sf and
 fs at commits 34786c1 and f629064 (``build/h/decode_after_*`` and
-``build/h/decode_p11_*``). The macro bench at slow on commit 34786c1 read
-the whole pattern with no error, with an access time of 3.5802 ns and
-119.59 uA (``build/h/macro_after_slow``, 1009 CPU seconds). The standby
-bench read back both words after its window with no error, before and
-after.
+``build/h/decode_p11_*``). The standby bench read back both words after
+its window with no error, before and after.
+
+The access time moved more than the row's edge. The macro bench at slow
+read the whole pattern with no error before and after:
+
+=============================================  =========  =========  ======
+Macro bench, slow                              t_access   i_vdd      CPU
+=============================================  =========  =========  ======
+Before (``build/h/macro_before_slow``)         3.4586 ns  121.22 uA  1145 s
+Commit 34786c1 (``build/h/macro_after_slow``)  3.5802 ns  119.59 uA  1009 s
+Commit f629064 (``build/h/macro_final_slow``)  3.5733 ns  119.77 uA  1111 s
+=============================================  =========  =========  ======
+
+Most of the 115 ps is in the replica path. The replica wordline still
+carries the old drawing's eight long-channel pass gates, about 20 fF more
+than a row, so the smaller driver raises it more slowly than a row. The
+tm_screen bench at slow puts the enable at TM=00 61 ps later (1657.8 to
+1718.9 ps) and the replica wordline to rbl at 1385.2 ps against 1324.8
+(core_replica_tm0 allows 1400), with the TM steps unchanged (208.95 to
+220.31 ps before, 209.45 to 221.45 ps after; ``build/h/tm_before_slow`` and
+``build/h/tm_after_slow``). After the change tm_screen met every TM row at
+typ, fast, sf, fs and at slow with -40 C (rbl at TM=00 at most 1097.9 ps,
+steps 70.5 to 172.2 ps, ``build/h/tm_after_*``). Standalone tm_screen runs
+at slow with stronger output stages gave the enable 40 ps later than
+before with a 3.2 um pull-up and 27 ps later with 4 um (with a 1.2 um gate
+nMOS and pull-down), at about 7.7 and 9.5 nA a driver against 6.1. A row's
+load of short cells, which the redrawn replica column will put on the
+replica wordline, is what ``wl_edge`` measures, so the enable's share
+should then shrink towards the row's 17 ps. That is not run yet.
 
 Result and what is left
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -982,6 +1007,13 @@ says:
   replica_column and replica_path. The first read after standby must be
   right, and every read row must be measured again. With both the short
   replica and the bias, the estimate for the sum is about 1.75 uA.
+
+  A trial on a copy of commit de0a233, not committed, put the array's
+  source on its own net with a 40 um footer gated by the captured CE and a
+  24 um diode-connected clamp, and left the replica column on ground. The
+  standby bench at fast, 1.32 V and 105 C read 2.1246 uA with
+  nodes_off_rail = 0 and read_errors = 0, and the source sat at 0.121 V in
+  the window (``build/h/standby_bias_trial``).
 - Column decoder. The four write-select pull-ups (2 um, off in standby)
   are about 66 nA of its 91 nA. At 0.2 um they would save about 50 nA, at
   the cost of a later write select, which only the March and macro benches
