@@ -942,7 +942,10 @@ The row reaches half the supply 17 ps later, and the replica wordline moves
 with it. The decode bench gave 0 wrong wordlines at typ, slow, fast, sf and
 fs at commits 34786c1 and f629064 (``build/h/decode_after_*`` and
 ``build/h/decode_p11_*``). The standby bench read back both words after
-its window with no error, before and after.
+its window with no error, before and after. The one-row March on commit
+de0a233 (the circuits of f629064) gave fails = 0 at typical and at typical
+with 0.95 V and -40 C (``build/h/march_typ_final``, 1359 CPU seconds for
+the two).
 
 The access time moved more than the row's edge. The macro bench at slow
 read the whole pattern with no error before and after:
