@@ -1016,7 +1016,11 @@ says:
   24 um diode-connected clamp, and left the replica column on ground. The
   standby bench at fast, 1.32 V and 105 C read 2.1246 uA with
   nodes_off_rail = 0 and read_errors = 0, and the source sat at 0.121 V in
-  the window (``build/h/standby_bias_trial``).
+  the window (``build/h/standby_bias_trial``). The macro bench at slow on
+  the same copy read the whole pattern with no error, with an access time
+  of 3.5724 ns and 119.79 uA (``build/h/macro_bias_trial_slow``, 1256 CPU
+  seconds). The other corners, the March and the replica on the same
+  source are not run.
 - Column decoder. The four write-select pull-ups (2 um, off in standby)
   are about 66 nA of its 91 nA. At 0.2 um they would save about 50 nA, at
   the cost of a later write select, which only the March and macro benches
