@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the standby bench deck: a short written pattern, then CLK stopped low."""
+"""Type out the standby bench deck (a short written pattern, then CLK stopped low) and its leakage budget deck."""
 
 import argparse
 import pathlib
@@ -9,6 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from khurep import pattern  # noqa: E402
 from khurep.pattern import Cycle  # noqa: E402
 import gen_macro  # noqa: E402
+
+CIRCUITS = pathlib.Path(__file__).resolve().parents[1] / "circuits"
 
 CYCLES = [Cycle("idle", 0, 0), Cycle("idle", 0, 0), Cycle("write", 0, 0b0101),
           Cycle("read", 0, 0b0101), Cycle("idle", 0, 0)]
@@ -111,11 +113,189 @@ def deck():
     return "\n".join(lines)
 
 
+# LEAKAGE BUDGET
+# Each block of the macro gets its own supply and ground, tied to the rails through 0 V sources.
+# The array's ground also takes the current that its pass gates draw from the precharged
+# bitlines, which the precharge block's supply delivers.
+TOP_BLOCKS = {"mux2": "input_mux", "dff": "flip_flops", "timing_control": "timing",
+              "row_decoder": "row_decoder", "col_decoder": "col_decoder",
+              "wl_driver": "wordline_drivers", "array": "array"}
+GROUP_BLOCKS = {"precharge": "precharge", "column_mux": "column_mux", "sense_amp": "sense_amps",
+                "output_latch": "output_latches", "write_driver": "write_drivers"}
+REPLICA_BLOCKS = {"wl_driver": "replica_wordline", "bitcell_half": "replica_row_load",
+                  "replica_column": "replica_column", "sae_driver": "sae_driver"}
+NESTED = {"column_group": GROUP_BLOCKS, "replica_path": REPLICA_BLOCKS}
+
+
+def subckt_lines(path, name):
+    """Lines of one subcircuit, continuation lines joined, comments dropped."""
+    joined = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*") and not line.startswith("."):
+            joined.append(line.split(";")[0].rstrip())
+        elif line.lower().startswith((".subckt", ".ends")):
+            joined.append(line)
+    start = next((i for i, line in enumerate(joined) if line.lower().split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise SystemExit(f"gen_standby: no subcircuit {name} in {path}")
+    end = next(i for i in range(start, len(joined)) if joined[i].lower().startswith(".ends"))
+    return joined[start:end + 1]
+
+
+def supplies(block):
+    return [f"vdd_{block}", f"vss_{block}"]
+
+
+def budget_subckt(path, name, blocks):
+    """The subcircuit with every instance's vdd and vss on its block's own rails."""
+    lines = subckt_lines(path, name)
+    header, body = lines[0].split(), []
+    used = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            body.append(line)
+            continue
+        cell = words[-1].lower()
+        if cell in NESTED:
+            inner = [block for block in NESTED[cell].values()]
+            words = words[:-1] + [rail for block in inner for rail in supplies(block)] + [f"{cell}_budget"]
+            used += [block for block in inner if block not in used]
+        elif cell in blocks:
+            block = blocks[cell]
+            rails = {"vdd": f"vdd_{block}", "vss": f"vss_{block}"}
+            words = [words[0]] + [rails.get(word.lower(), word) for word in words[1:-1]] + [words[-1]]
+            if block not in used:
+                used.append(block)
+        else:
+            raise SystemExit(f"gen_standby: {name} holds {cell}, which no block of the budget owns")
+        body.append(" ".join(words))
+    ports = header[2:] + [rail for block in used for rail in supplies(block)]
+    return [f".subckt {name}_budget " + " ".join(ports)] + body + [".ends"], used
+
+
+def budget_netlist():
+    group, _ = budget_subckt(CIRCUITS / "column_group.spice", "column_group", GROUP_BLOCKS)
+    replica, _ = budget_subckt(CIRCUITS / "replica_path.spice", "replica_path", REPLICA_BLOCKS)
+    top, blocks = budget_subckt(CIRCUITS / "khurep.spice", "khurep", TOP_BLOCKS)
+    return group + [""] + replica + [""] + top, blocks
+
+
+# The budget deck starts in the state that the standby bench reaches (address 0 holds the word
+# written before standby, the flip-flops hold the idle cycle's inputs and the output latches the
+# last read), so that it runs only the still window. Newton needs many more iterations a step
+# with the block sources in place, and the whole pattern would not finish in 20 minutes.
+BUDGET_STILL_NS = 200.0
+STANDBY_INPUTS = {"clk": 0, "ce": 0, "we": 0, "a0": 0, "a1": 0, "a2": 0, "a3": 0, "a4": 0, "a5": 0,
+                  "d0": 1, "d1": 0, "d2": 1, "d3": 0}
+STANDBY_WORD = 0b0101
+
+
+def standby_state():
+    """Initial conditions of the standby state."""
+    written = list(pattern.initial_words())
+    written[0] = STANDBY_WORD
+    lines = ["* CELL CONTENTS", "* Address 0 holds the word written before standby."]
+    lines += gen_macro.initial_cells(written)
+    lines += ["", "* FLIP-FLOPS", "* The master follows D while CLK is low, and the slave holds the same value."]
+    captured = dict(STANDBY_INPUTS, tm0=0, tm1=0)
+    for flop in ["ce", "we"] + [f"a{bit}" for bit in range(6)] + [f"d{bit}" for bit in range(4)] + ["tm0", "tm1"]:
+        high = captured[flop]
+        lines.append(f".ic v(xdut.xff_{flop}.m1)={gen_macro.level(high)} v(xdut.xff_{flop}.m2)={gen_macro.level(not high)}"
+                     f" v(xdut.xff_{flop}.s1)={gen_macro.level(not high)} v(xdut.xff_{flop}.s2)={gen_macro.level(high)}")
+    lines += ["", "* OUTPUT LATCHES AND READ DONE", "* Q holds the last read before standby, and a low CLK has cleared done."]
+    for bit in range(4):
+        high = STANDBY_WORD >> bit & 1
+        lines.append(f".ic v(xdut.xbit{bit}.xlatch.state)={gen_macro.level(high)}"
+                     f" v(xdut.xbit{bit}.xlatch.state_b)={gen_macro.level(not high)}")
+    lines.append(".ic v(xdut.xtiming.done)=0 v(xdut.xtiming.done_n)={vdd}")
+    return lines
+
+
+def budget_deck():
+    netlist, blocks = budget_netlist()
+    lines = ["Khurep standby leakage of each block with CLK stopped low and CE low",
+             "* generated by scripts/gen_standby.py from the macro's netlists; do not edit",
+             ".include circuits/khurep.spice",
+             "",
+             "* SUPPLIES",
+             "Vdd vdd 0 {vdd}",
+             "Vbench vbench 0 {vdd}",
+             "",
+             "* INPUTS IN STANDBY"]
+    for name, high in STANDBY_INPUTS.items():
+        buffer = "sg13g2_buf_4" if name == "clk" else "sg13g2_buf_1"
+        lines += [f"V{name} {name}_src 0 {gen_macro.level(high)}", f"Xbuf_{name} {name} {name}_src vbench 0 {buffer}"]
+    lines += [
+        "",
+        "* MACRO",
+        "Xdut clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 0 0",
+        "+ 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0",
+        "+ " + gen_macro.join_points([rail for block in blocks for rail in supplies(block)]),
+        "+ khurep_budget",
+        "",
+    ]
+    lines += gen_macro.output_loads() + [""] + standby_state()
+    lines += ["", "* BLOCK SUPPLIES"]
+    for block in blocks:
+        lines += [f"Vvdd_{block} vdd vdd_{block} 0", f"Vvss_{block} vss_{block} 0 0"]
+    lines += ["", "* MACRO WITH A SUPPLY FOR EACH BLOCK"] + netlist
+    currents = [f"i(vvdd_{block}) i(vvss_{block})" for block in blocks]
+    window = f"from={BUDGET_STILL_NS - WINDOW_NS:g}n to={BUDGET_STILL_NS:g}n"
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set storage_nodes = ( " + gen_macro.join_points(storage_nodes()) + " )",
+        "save i(vdd) v(vdd) " + gen_macro.join_points(currents) + " $storage_nodes",
+        "",
+        "* TOLERANCE",
+        "* As the standby bench.",
+        "option method=trap reltol=1e-3",
+        f"tran 100p {BUDGET_STILL_NS:g}n 0 {STEP_CAP_NS:g}n",
+        f"meas tran current avg i(vdd) {window}",
+        "let total_ua = -current * 1e6",
+        f"meas tran supply find v(vdd) at={BUDGET_STILL_NS:g}n",
+        "let low = 0.1 * supply",
+        "let high = 0.9 * supply",
+        "",
+        "* NODES OFF RAIL",
+        "* As the standby bench, so that the state can be compared with it.",
+        "let nodes_off_rail = 0",
+        "foreach node $storage_nodes",
+        "  let level = 0.5 * supply",
+        f"  meas tran level find v($node) at={BUDGET_STILL_NS:g}n",
+        "  let nodes_off_rail = nodes_off_rail + (level gt low) * (level lt high)",
+        "end",
+        "",
+        "* BLOCKS",
+        "let sum_ua = 0",
+    ]
+    for block in blocks:
+        lines += [
+            f"meas tran current avg i(vvdd_{block}) {window}",
+            f"let vdd_{block}_ua = current * 1e6",
+            "let sum_ua = sum_ua + current * 1e6",
+            f"meas tran current avg i(vvss_{block}) {window}",
+            f"let vss_{block}_ua = current * 1e6",
+        ]
+    lines += ["", "* FIGURES", "* Supply current of each block, and the current that each returns to ground.",
+              'echo "total_ua = $&total_ua"', 'echo "block_sum_ua = $&sum_ua"', 'echo "nodes_off_rail = $&nodes_off_rail"']
+    for block in blocks:
+        lines += [f'echo "vdd_{block}_ua = $&vdd_{block}_ua"', f'echo "vss_{block}_ua = $&vss_{block}_ua"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=["standby", "budget"], default="standby",
+                        help="budget writes the deck that gives each block its own supply")
     parser.add_argument("output", type=pathlib.Path)
     args = parser.parse_args()
-    args.output.write_text(deck())
+    args.output.write_text(budget_deck() if args.bench == "budget" else deck())
 
 
 if __name__ == "__main__":
