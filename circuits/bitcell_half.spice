@@ -2,5 +2,5 @@
 .subckt bitcell_half in out wl bl vdd vss
 Xpd out in vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.64u pd=0.64u   ; cell ratio 2 against the pass gate for read SNM, shortest length leaks least
 Xpg bl wl out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; minimum device, sets the read current; bitline contact shared with the mirrored cell
-Xpu out in vdd vdd sg13_lv_pmos w=0.15u l=0.15u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; minimum width, 0.15u long for a pull-up ratio of 0.87, so the pass gate wins a write
+Xpu out in vdd vdd sg13_lv_pmos w=0.15u l=0.20u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; minimum width, 0.2u long for leakage in standby and a pull-up ratio of 0.65, so the pass gate wins a write
 .ends bitcell_half

@@ -49,23 +49,23 @@ Xw0nb w0x match0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.132p as=0.204p pd
 Xw0pa wselb0 wen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw0pb wselb0 match0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw0on wsel0 wselb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; eight write-mux gates and wire
-Xw0op wsel0 wselb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; balanced edges
+Xw0op wsel0 wselb0 vdd vdd sg13_lv_pmos w=2u l=0.20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; off in standby, 0.2u long for leakage; the write has the whole wordline
 Xw1na wselb1 wen w1x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.132p pd=1.88u ps=1.64u   ; wen arrives last, so it sits at the output
 Xw1nb w1x match1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.132p as=0.204p pd=1.64u ps=1.88u   ; wen arrives last, so it sits at the output
 Xw1pa wselb1 wen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw1pb wselb1 match1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw1on wsel1 wselb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; eight write-mux gates and wire
-Xw1op wsel1 wselb1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; balanced edges
+Xw1op wsel1 wselb1 vdd vdd sg13_lv_pmos w=2u l=0.20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; off in standby, 0.2u long for leakage; the write has the whole wordline
 Xw2na wselb2 wen w2x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.132p pd=1.88u ps=1.64u   ; wen arrives last, so it sits at the output
 Xw2nb w2x match2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.132p as=0.204p pd=1.64u ps=1.88u   ; wen arrives last, so it sits at the output
 Xw2pa wselb2 wen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw2pb wselb2 match2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw2on wsel2 wselb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; eight write-mux gates and wire
-Xw2op wsel2 wselb2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; balanced edges
+Xw2op wsel2 wselb2 vdd vdd sg13_lv_pmos w=2u l=0.20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; off in standby, 0.2u long for leakage; the write has the whole wordline
 Xw3na wselb3 wen w3x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.132p pd=1.88u ps=1.64u   ; wen arrives last, so it sits at the output
 Xw3nb w3x match3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.132p as=0.204p pd=1.64u ps=1.88u   ; wen arrives last, so it sits at the output
 Xw3pa wselb3 wen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw3pb wselb3 match3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=1.54u ps=1.88u   ; parallel pull-ups
 Xw3on wsel3 wselb3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; eight write-mux gates and wire
-Xw3op wsel3 wselb3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; balanced edges
+Xw3op wsel3 wselb3 vdd vdd sg13_lv_pmos w=2u l=0.20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; off in standby, 0.2u long for leakage; the write has the whole wordline
 .ends col_decoder

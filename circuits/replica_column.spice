@@ -6,7 +6,7 @@
 .subckt replica_half in out wl bl vdd vss well sub
 Xpd out in vss sub sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.64u pd=0.64u   ; as bitcell_half
 Xpg bl wl out sub sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
-Xpu out in vdd well sg13_lv_pmos w=0.15u l=0.15u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
+Xpu out in vdd well sg13_lv_pmos w=0.15u l=0.20u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u    ; as bitcell_half
 .ends replica_half
 
 * Two dummy cells whose pass-gate drains give a segment a bitline's junctions. Their wordline

@@ -20,8 +20,14 @@ Xgbp_a xgb db vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.204p ps=3
 Xgbp_b gwrb enb xgb vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.204p ad=0.408p ps=1.54u pd=3.08u   ; the enable arrives last, so it sits at the output
 
 * PULL-DOWNS
-Xwrn wr gwr vss vss sg13_lv_nmos w=4.00u l=0.13u ng=4 as=0.510p ad=0.340p ps=4.02u pd=2.68u      ; with the 2 um mux, keeps the low line within 20 mV against a flipping cell at sf
-Xwbn wrb gwrb vss vss sg13_lv_nmos w=4.00u l=0.13u ng=4 as=0.510p ad=0.340p ps=4.02u pd=2.68u    ; matched to the true side
+* Both pull-downs share a footer that is off between writes. Two off devices in series leak
+* about a tenth of one, and the 4 um pull-downs with vdd on their drains would otherwise take
+* about 30 nA a driver in standby.
+Xwrn wr gwr foot vss sg13_lv_nmos w=4.00u l=0.13u ng=4 as=0.510p ad=0.340p ps=4.02u pd=2.68u      ; with the 2 um mux and the footer, keeps the low line within 20 mV against a flipping cell at sf
+Xwbn wrb gwrb foot vss sg13_lv_nmos w=4.00u l=0.13u ng=4 as=0.510p ad=0.340p ps=4.02u pd=2.68u    ; matched to the true side
+Xfoot foot enf vss vss sg13_lv_nmos w=8.00u l=0.13u ng=4 as=1.020p ad=0.680p ps=8.04u pd=5.36u   ; carries one side at a time, twice the pull-down width
+Xenfn enf enb vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u    ; holds the footer off between writes
+Xenfp enf enb vdd vdd sg13_lv_pmos w=1.00u l=0.20u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u    ; off in standby, 0.2u long for leakage; the footer is on long before the data steers
 
 * HOLD AND RELEASE
 Xhwr wr wrb vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.051p ps=1.28u pd=0.64u   ; keeps the high line up, weak so the pull-down wins

@@ -510,7 +510,7 @@ def make_half_cell(layout):
     half = Cell(layout, "half_cell")
     pass_gate = half.device("nmos", 0, 0, finger_params("0.15u", "0.13u", 1))
     pull_down = half.device("nmos", 0.06, 0.8, finger_params("0.3u", "0.13u", 1))
-    pull_up = half.device("pmos", -0.02, 2.2, finger_params("0.15u", "0.15u", 1))
+    pull_up = half.device("pmos", -0.02, 2.2, finger_params("0.15u", "0.20u", 1))
 
     pass_strips = half.shapes_of(pass_gate, METAL1, 0, 0)
     down_strips = half.shapes_of(pull_down, METAL1, 0.06, 0.8)
