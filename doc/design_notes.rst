@@ -1394,3 +1394,70 @@ says:
   would show.
 - Output latches, the row decoder and the SAE driver take 122, 97 and
   49 nA, all on edges that the access waits for.
+
+Standby leakage: the third attempt on the merged macro
+------------------------------------------------------
+
+With the short replica column and the widened write path merged (commit
+adf982b), the standby bench at fast, 1.32 V and 105 C read 2.1333 uA, still
+over the 2 uA of the stretch row (``signoff sim signoff/khurep.toml standby
+--corner fast --at vdd=1.32 --at temp=105``, run folder
+``build/h/m_standby``). The replica column had dropped from 465.5 to
+22.4 nA, but the write drivers had risen from 41.6 to 187.0 nA, because the
+single 4 um pull-downs sit off with VDD on their drains, where the stacks
+before them leaked about a tenth as much. Three cuts followed, none of them
+on a read edge:
+
+- The two pull-downs of each write driver share an 8 um footer, driven
+  from the enable through a local inverter with a 0.2 um pull-up, so the
+  off path between writes is two devices in series again.
+- The four write-select pull-ups of the column decoder are 0.2 um long.
+  They are off in standby, and the write has the whole wordline.
+- The cell's pull-up is 0.2 um long instead of 0.15 um, in the cell, its
+  half and the replica column's half (drawn again). The pull-up ratio falls
+  from 0.87 to 0.65, which helps the write and costs little read margin.
+
+Block by block, from the budget deck at the same condition (run folders
+``build/h/m_budget`` on commit adf982b and ``build/h/m3_budget`` on commit
+c68c789), in nA from VDD:
+
+===========================================  ========  ========
+Block                                        adf982b   c68c789
+===========================================  ========  ========
+Array, cells from VDD                        605.9     504.8
+Precharge, bitline leakage into the array    287.3     287.3
+Flip-flops (14)                              247.6     247.6
+Write drivers (4)                            187.0     104.0
+Timing block                                 159.3     159.3
+Output latches (4)                           121.9     121.9
+Wordline drivers (16)                        100.9     100.9
+Row decoder                                  97.0      97.0
+Column decoder                               90.5      46.7
+BIST input multiplexers (12)                 90.9      90.9
+SAE driver                                   49.1      49.1
+Replica wordline load (30 halves)            35.3      29.8
+Sense amplifiers (4)                         32.0      32.0
+Replica column, extracted                    22.4      21.7
+Replica wordline driver                      6.1       6.1
+Total                                        2133.2    1899.0
+===========================================  ========  ========
+
+The standby bench on commit c68c789 reads 1.899 uA, with no storage node
+off its rail and no error in the two reads after the window (run folder
+``build/h/m2_standby``), so the stretch row is met on this third attempt.
+The cell's figures on the same commit, from the snm bench at 1.08 V with
+30 samples (run folder ``build/h/m2_snm``): read SNM mean minus 4 sigma
+129.3, 135.4, 119.5, 170.0 and 75.8 mV, and wordline margin mean minus
+4 sigma 288.5, 276.5, 308.5, 209.9 and 378.6 mV at typ, slow, fast, sf and
+fs. Against the 0.15 um pull-up the read margin at fs fell from 86.2 to
+75.8 mV and the wordline margin at sf rose from 173.1 to 209.9 mV. On the
+write bench the low bitline's highest level is 10.67 mV at sf and 8.38 mV at
+slow, -40 C (run folder ``build/h/m2_wl``), and the kit's LVS and
+``signoff run signoff/core.toml`` pass on the redrawn replica column (run
+folder ``build/signoff/core``).
+
+The TM screen's reach moved with the write mux and the pull-up: on commit
+c68c789, ``make screen_reach`` gives 18.9, 19.5, 18.3, 19.4 and 19.8% at
+typ, slow, fast, sf and fs (run folder ``build/screen_reach``), with the
+nominal cell's differential at TM=11 between 353 and 435 mV. These are the
+datasheet's figures.

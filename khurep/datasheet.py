@@ -61,7 +61,7 @@ class DatasheetError(Exception):
 # CORNERS order. The long-channel cell no longer exists in this tree, so its run cannot be repeated
 # here.
 SCREEN_REACH = {
-    "short": ["16.8", "17.9", "16.1", "18.2", "17.5"],
+    "short": ["18.9", "19.5", "18.3", "19.4", "19.8"],
     "long": ["61.0", "66.0", "57.3", "62.7", "65.1"],
 }
 
@@ -539,7 +539,7 @@ def write(args):
     add("The screen's reach is the weakest read current, as a share of the nominal cell's, that still "
         "fails a read at TM=11, where a read fails when the differential at the enable is under 72 mV (six "
         "times the specification's 12 mV offset sigma). It was found by raising the threshold of the read "
-        "cell's pass gate on the screen_reach bench (`make screen_reach`, outside CI) on commit 1877865 for "
+        "cell's pass gate on the screen_reach bench (`make screen_reach`, outside CI) on commit c68c789 for "
         "today's cell and on commit ba3bb1b, the last with the long-channel cell (0.30/1.80, 0.15/1.80, "
         "0.15/2.00), on 2026-12-25:")
     add("")
@@ -547,7 +547,7 @@ def write(args):
                                                   ["Long channel, before (%)"] + SCREEN_REACH["long"]]))
     add("")
     add("The short cell reads about six times the current of the long one, so at TM=11 the read pair still "
-        "carries 355 to 436 mV. The screen then fails only cells below about a sixth of nominal current, "
+        "carries 353 to 435 mV. The screen then fails only cells below about a fifth of nominal current, "
         "which finds defective cells but not cells weakened by mismatch.")
     add("")
 
