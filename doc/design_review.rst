@@ -204,10 +204,92 @@ the review. The cases below were checked against those files.
        below) and the address fault whose second word lies below, so the
        finding's "only above" was too narrow, and the full set catches it
        (failures = 5). The layout fault (a swapped drain pair) is caught by
-       LVS of the sense amplifier. With eight active replica cells the
-       circuit fault grounds the gates of two of them, in the schematic and
-       in the layout script, and tm_step_max reads 317.94 ps at slow
-       against 250. All three were caught in the whole CI run of commit
-       be35c89 (2026-12-25), with these figures. The model's replica delay
-       and access time move with the replica fault (README, planted
-       faults, from a run of the model bench at slow on a patched copy).
+       LVS of the sense amplifier. With the two active replica cells of
+       the short-channel column the circuit fault grounds the gate of one,
+       in the schematic and in the layout script, and tm_step_max reads
+       442.33 ps at slow against 250 in the whole CI run of commit 031bfbb
+       (2026-12-25), where all three were caught again (with eight long
+       cells it grounded two and read 317.94 ps in the CI run of be35c89).
+       The model's replica delay and access time move with the replica
+       fault (README, planted faults, from a run of the model bench at slow
+       on a patched copy).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section on work beyond the specification, with its move to a
+short-channel cell, was read against the built netlists, benches and notes.
+Nothing was simulated for the review, and its figures are estimates from
+the netlists and 130 nm device figures. The cases below were checked
+against those files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 8 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The replica switches cannot carry eight short cells. About 710 uA
+       at fast would need some 72 fF a segment for a 60 ps step, and the
+       switch from RBL to seg1 is about 1 kOhm near VDD, so RBL trips on
+       its own fixed load and every step comes out near 5 ps.
+     - high
+     - One or two active cells, switches that pass three times the active
+       current near the trip at fast, and segment charge mostly in matched
+       wire.
+     - tm_screen at the five corners (rows tm_step_min, tm_step_max and
+       tm_return) and the core replica rows of core.toml, on the redrawn
+       and extracted column of two active cells with 5 um p switches. The
+       three crossings ran once outside CI (design notes, replica column
+       for the short cell). Exists.
+   * - The write path was sized for a long pull-up. The short pull-up
+       sources 30 to 40 uA at sf while the cell flips, through about
+       2 kOhm of write mux and stacked pull-downs, so the low bitline sits
+       50 to 70 mV above ground. The snm bench grounds its bitline and
+       cannot see it.
+     - medium
+     - A wider write mux and write pull-downs, so that the low bitline
+       stays within 20 mV of ground at sf, and a row of our own on that
+       level.
+     - write_level at sf and at slow, -40 C (project rows
+       write_low_bl_sf, write_low_bl_slow_cold, write_errors_sf and
+       write_errors_slow_cold), after the write mux went to 2 um and the
+       pull-downs to single 4 um devices over a shared 8 um footer; the
+       macro at sf. Exists.
+   * - The TM screen goes nearly blind with a short cell. The SAE driver
+       alone takes about 290 ps after the replica trip at slow, while the
+       bitline moves about 1 mV/ps, so even at TM=11 the differential is
+       hundreds of millivolts and only cells far below nominal current
+       fail. Every TM row still passes.
+     - medium
+     - The screen's reach, the weakest read current that still fails at
+       TM=11, becomes a datasheet figure for both cells, with the
+       trade-off written down.
+     - screen_reach (``make screen_reach``, outside CI) at the five
+       corners for both cells, with the datasheet's table and its
+       sentence on the trade-off. Exists.
+   * - Segments built from dummy devices cost CPU time and leakage. Three
+       72 fF segments of dummy halves would take some 350 halves against
+       32, about a third more time in every whole-macro run and about
+       0.5 uA of standby.
+     - medium
+     - As in the first case of this table, with segment charge in matched
+       wire, and each change's CPU minutes in the README.
+     - The replica column holds 48 transistors against 168 (printed by
+       the layout script), and its segment charge is drawn Metal4. The
+       README's per-bench CPU table of the CI run. Exists.
+   * - The standby sum leaves out the periphery. Of the 7.62 uA, about
+       2.4 uA lies outside the array (wordline drivers, flip-flops, timing
+       and the long replica halves), so the short cell alone brings the
+       macro to about 2.6 uA.
+     - medium
+     - The whole macro is budgeted block by block, the wordline drivers
+       are resized for the short cell's wordline, the replica is kept
+       small, and a bias on the array's source stays an option with the
+       replica on it.
+     - standby at fast, 1.32 V and 105 C, and the leakage_budget deck
+       with each block's current (design notes, the third standby attempt).
+       No array-source bias was built, because the cuts in the periphery
+       and the cell's 0.2 um pull-up met the stretch row without it. Exists.

@@ -468,7 +468,8 @@ def write(args):
         f"bitline waveform benches come from {bench_run}.")
     add("")
     add("Khurep is a 64-word by 4-bit single-port synchronous SRAM macro in IHP SG13G2, built from 256 "
-        "6T cells in 16 rows and 16 columns with a 4:1 column multiplexer on each bit. Every circuit is "
+        "6T cells in 16 rows and 16 columns with a 4:1 column multiplexer on each bit. The cell runs at the "
+        "shortest channels (W/L in um: pull-down 0.30/0.13, pass gate 0.15/0.13, pull-up 0.15/0.20). Every circuit is "
         "hand-written SPICE on sg13_lv devices, for a supply of 1.08 to 1.32 V and -40 to 105 C. Inputs "
         "are captured at the rising edge of CLK. The sense-amplifier enable (SAE) is timed by a replica "
         "bitline of two active cells, so the bitline differential at sensing follows the cell current "
