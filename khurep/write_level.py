@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from khurep.macro_check import rising_crossings
 from khurep.snm import SnmError, read_table
 
 CELL = "v(xcolumn{}.xcell0.{})"
@@ -32,17 +33,10 @@ def read_waveforms(path):
         raise WriteLevelError(str(error)) from None
 
 
-def crossings(time, wave, level, rising):
-    """Times at which wave crosses level in one direction, linearly interpolated."""
-    above = wave > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-    return [time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i]) for i in edges]
-
-
 def wordline_windows(time, wordline, vdd, count):
     """(rise, fall) times of each wordline pulse through vdd/2."""
-    rises = crossings(time, wordline, vdd / 2, True)
-    falls = crossings(time, wordline, vdd / 2, False)
+    rises = list(rising_crossings(time, wordline, vdd / 2))
+    falls = list(rising_crossings(time, -wordline, -vdd / 2))
     if len(rises) != count or len(falls) != count:
         raise WriteLevelError(f"{len(rises)} wordline rises and {len(falls)} falls where {count} writes were expected")
     windows = list(zip(rises, falls))
@@ -130,7 +124,7 @@ def judge(table):
     figures["half_dip_mv"] = max(dips) * 1e3
 
     # SLOW WRITE
-    ramp = crossings(time, table["v(wl_slow)"], RAMP_START * vdd, True)
+    ramp = rising_crossings(time, table["v(wl_slow)"], RAMP_START * vdd)
     if len(ramp) != 1:
         raise WriteLevelError(f"the slow wordline passes {RAMP_START:.0%} of vdd {len(ramp)} times where once was expected")
     slow_q, slow_qb = table[CELL.format("_slow", "q")], table[CELL.format("_slow", "qb")]
