@@ -46,3 +46,9 @@ def test_macro_budget_leaves_no_instance_on_the_shared_rails():
         words = line.lower().split()
         if words and words[0].startswith("x"):
             assert "vdd" not in words and "vss" not in words or words[-1].endswith("_budget"), line
+
+
+def test_committed_budget_deck_follows_the_circuits():
+    # The budget deck types out the parent netlists, so a circuit change needs make generate.
+    committed = pathlib.Path(__file__).resolve().parents[1] / "benches" / "leakage_budget.sp"
+    assert committed.read_text() == gen_standby.budget_deck()
