@@ -1461,3 +1461,18 @@ c68c789, ``make screen_reach`` gives 18.9, 19.5, 18.3, 19.4 and 19.8% at
 typ, slow, fast, sf and fs (run folder ``build/screen_reach``), with the
 nominal cell's differential at TM=11 between 353 and 435 mV. These are the
 datasheet's figures.
+
+SAE driver bench still stood for eight long cells
+-------------------------------------------------
+
+After the replica moved to two short cells, core_sae_delay still drove the
+enable driver from eight cells on 52 fF. With the short cell those eight
+cells pulled rbl down far faster than the drawn column does, so the row
+read 230.9 ps at slow while the driver takes about 294 ps behind the real
+column (tm_screen, SAE minus RBL at TM=00). The bench now uses two cells on
+75 fF, which puts the rbl trip within 25 ps of the extracted column's at
+every corner (479.7, 811.9, 323.2, 674.9 and 559.3 ps against 475.2,
+790.8, 331.2, 671.5 and 534.2 ps at typ, slow, fast, sf and fs), and the
+row reads 319.0 ps at slow against its 350 ps (``signoff sim
+signoff/core.toml core_sae_delay``, run folder ``build/h/csd_75``, on the
+working tree of commit b4a17f5; 319.01 ps in the CI run of 031bfbb).
