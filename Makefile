@@ -111,6 +111,7 @@ CORE_CELLS := sense_amp sae_driver replica_column
 draw:
 	$(call need,klayout)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_column.py
 
 # The kit's KLayout LVS on each drawn cell; make test runs it too.
 kit_lvs: deps draw
