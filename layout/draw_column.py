@@ -5,8 +5,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,  # noqa: E402
-                    METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, VIA1, VIA2)
+from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,  # noqa: E402
+                     METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, VIA1, VIA2, Drawing)
 
 ROWS = 16
 COLUMNS = 16
@@ -51,21 +51,7 @@ PERIPHERY_HEIGHT = 5.00
 RAIL_WIDTH = 0.30
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def text(self, layer, name, x, y):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
+class Column(Drawing):
     def contact(self, x, y, pad_x=0.16, pad_y=0.26):
         self.square(CONT, x, y, 0.16)
         self.box(METAL1, x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
@@ -88,7 +74,7 @@ class Drawing:
 def draw_cell(layout):
     """The 6T cell in its own frame: x from 0 to CELL_WIDTH, bitline edge at y 0, supply edge at CELL_HEIGHT."""
     cell = layout.create_cell("khurep_cell")
-    d = Drawing(layout, cell)
+    d = Column(layout, cell)
     h = CELL_HEIGHT
 
     # n strips
@@ -312,7 +298,7 @@ PORTS_BELOW = {"wr": 1.13, "rd": 1.55, "wsel": CELL_WIDTH / 2, "rdb": CELL_WIDTH
 def draw_column(layout, faults=()):
     bitcell = draw_cell(layout)
     top = layout.create_cell("column")
-    d = Drawing(layout, top)
+    d = Column(layout, top)
     for row in range(ROWS):
         top.insert(db.DCellInstArray(bitcell.cell_index(), row_trans(row)))
     draw_periphery(d)
@@ -350,7 +336,7 @@ def draw_column(layout, faults=()):
 def draw_array(layout, column):
     """Sixteen columns by abutment, every other one mirrored about its side."""
     top = layout.create_cell("array")
-    d = Drawing(layout, top)
+    d = Column(layout, top)
     for index in range(COLUMNS):
         if index % 2 == 0:
             trans = db.DTrans(db.DVector(index * CELL_WIDTH, 0))

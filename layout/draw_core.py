@@ -1,22 +1,12 @@
 import os
 import re
+import sys
 
 import klayout.db as db
 
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-NWELL = (31, 0)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3,  # noqa: E402
+                     METAL4, NWELL, VIA1, VIA2, VIA3, Drawing)
 
 # WIRING
 TRACK_WIDTH = 0.30
@@ -53,10 +43,10 @@ COMB_WIDTH = 0.22       # a Via3 inside with 0.015 um to spare
 COMB_PITCH = 0.43
 
 
-class Cell:
+class Cell(Drawing):
     def __init__(self, layout, name):
-        self.layout = layout
-        self.top = layout.create_cell(name)
+        super().__init__(layout, layout.create_cell(name))
+        self.top = self.cell
         self.channels = []
         self.device_right = 0.0
         self.swap = {}          # net pairs drawn as mirror images about x = 0, as NET< and NET> pieces
@@ -64,13 +54,6 @@ class Cell:
         self.spines = {}
         self.spine_span = {}
         self.transistors = 0
-
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def device(self, kind, x, y, params):
         cell = self.layout.create_cell(kind, "SG13_dev", params)
