@@ -113,9 +113,9 @@ def draw_cell(layout):
     d.box(GATPOLY, GATE_JOG_X, PULL_DOWN_Y - 0.065, GATE_JOG_X + 0.13, GATE_QB_Y)
     d.box(GATPOLY, GATE_JOG_X, PULL_DOWN_Y - 0.065, STRIP_RIGHT + 0.33, PULL_DOWN_Y + 0.065)
 
-    # contacts on diffusion
-    d.contact(STRIP_LEFT, 0, 0.29, 0.32)
-    d.contact(STRIP_RIGHT, 0, 0.29, 0.32)
+    # contacts on diffusion; the column draws the bitline contacts
+    for x in (STRIP_LEFT, STRIP_RIGHT):
+        d.box(METAL1, x - 0.145, -0.16, x + 0.145, 0.16)
     d.contact(0, h, 0.29, 0.32)
     d.contact(CELL_WIDTH, h, 0.29, 0.32)
     d.contact(PULL_UP_LEFT, SUPPLY_Q_Y, 0.29, 0.32)
@@ -304,6 +304,11 @@ def draw_column(layout, faults=()):
     draw_periphery(d)
     tie_edge = row_base(TIE_ROW_AFTER) + CELL_HEIGHT
     tie_middle = draw_tie_row(d, tie_edge)
+
+    # bitline contacts, one pair for each two rows, on the edge that the rows share
+    for row in range(1, ROWS, 2):
+        for x in (STRIP_LEFT, STRIP_RIGHT):
+            d.square(CONT, x, row_base(row), 0.16)
     top.flatten(True)
 
     # storage node labels, named as the schematic's xcell{r}/q
