@@ -185,6 +185,9 @@ def draw_tie_row(d, edge):
     d.cell.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(WORDLINE_CONTACT_X - 0.5, middle - 0.5))))
     d.box(NWELL, WELL_LEFT, edge, WELL_RIGHT, edge + TIE_HEIGHT)
 
+    # The ptap's pSD runs out to the side, where it meets the mirrored column's (pSD.b).
+    d.box(PSD, 0, middle - 0.28, 0.40, middle + 0.28)
+
     # ptap to both vss lines and the vss rail
     d.box(METAL1, -0.145, middle - 0.16, 0.48, middle + 0.16)
     d.via1(0, middle)
