@@ -20,7 +20,7 @@ endef
 
 AT := $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: bench help deps generate typ snm screen screen_reach crossings draw kit_lvs layout extract bist datasheet test signoff clean
+.PHONY: bench help deps generate typ snm screen screen_reach crossings draw kit_lvs kit_drc layout extract bist datasheet test signoff clean
 
 help:
 	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | screen_reach | bench BENCH=march_row CORNER=slow | crossings | test | draw | layout | extract | bist | datasheet"
@@ -105,7 +105,13 @@ crossings: deps draw
 # area and perimeter, so kit_lvs_netlist rewrites the schematic's device cards for it.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
-CORE_CELLS := sense_amp sae_driver replica_column
+KIT_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
+CORE_CELLS := sense_amp sae_driver replica_column column
+DRAWN := $(CORE_CELLS) array
+
+# The column's schematic includes the cell, the precharge and the pass pairs. kit_lvs_netlist
+# does not follow .include, so they are given ahead of it and the .include lines are dropped.
+KIT_LVS_INCLUDES_column := circuits/bitcell.spice circuits/precharge.spice circuits/column_mux.spice
 
 # The sign-off runs simulate the extracted cells, so the test target draws them first.
 draw:
@@ -113,11 +119,15 @@ draw:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw_column.py
 
-# The kit's KLayout LVS on each drawn cell; make test runs it too.
+# The kit's KLayout LVS on each drawn cell; make test runs it too. The array is left out: its
+# sixteen columns stand on one substrate, which the schematic's columns keep inside them, and the
+# flat run takes over six minutes.
 kit_lvs: deps draw
 	@mkdir -p $(BUILD)/lvs
 	@status=0; for cell in $(CORE_CELLS); do \
-	  $(PYTHON) -m khurep.kit_lvs_netlist circuits/$$cell.spice --out $(BUILD)/lvs/$$cell.cdl || { status=1; continue; }; \
+	  case $$cell in column) includes="$(KIT_LVS_INCLUDES_column)";; *) includes="";; esac; \
+	  $(PYTHON) -m khurep.kit_lvs_netlist $$includes circuits/$$cell.spice --out $(BUILD)/lvs/$$cell.cdl || { status=1; continue; }; \
+	  sed -i '/^\.include/Id' $(BUILD)/lvs/$$cell.cdl; \
 	  rm -rf $(BUILD)/lvs/$$cell; \
 	  $(PYTHON) $(KIT_LVS) --layout=$(BUILD)/layout/$$cell.gds --netlist=$(BUILD)/lvs/$$cell.cdl \
 	    --topcell=$$cell --run_dir=$(BUILD)/lvs/$$cell --run_mode=deep > $(BUILD)/lvs/$$cell.log 2>&1; \
@@ -129,9 +139,25 @@ kit_lvs: deps draw
 	done; \
 	exit $$status
 
-layout: deps draw kit_lvs
+# The kit's KLayout DRC on each drawn cell and on the array, less the density rules, which
+# belong to the finished die.
+kit_drc: deps draw
+	@mkdir -p $(BUILD)/drc
+	@status=0; for cell in $(DRAWN); do \
+	  rm -rf $(BUILD)/drc/$$cell; \
+	  $(PYTHON) $(KIT_DRC) --path=$(BUILD)/layout/$$cell.gds --topcell=$$cell --run_dir=$(BUILD)/drc/$$cell \
+	    --no_density --mp=1 > $(BUILD)/drc/$$cell.log 2>&1; \
+	  if grep -q "KLayout DRC Check Passed" $(BUILD)/drc/$$cell.log; then \
+	    echo "KLayout DRC $$cell: no violation"; \
+	  else \
+	    echo "KLayout DRC $$cell: violations or no verdict, see $(BUILD)/drc/$$cell.log" >&2; status=1; \
+	  fi; \
+	done; \
+	exit $$status
+
+layout: deps draw kit_lvs kit_drc
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot_core.py
-	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(CORE_CELLS),$(BUILD)/layout/$(cell).gds)
+	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
 
 extract:
 	$(call need,signoff)
@@ -170,7 +196,7 @@ datasheet: deps draw
 	signoff sim -j 2 --out $(DATASHEET)/input_stage $(CONFIG) input_stage --corner slow,fast
 	signoff sim -j 2 --out $(DATASHEET)/bitline_wave $(CONFIG) bitline_wave --corner slow,typ,fast
 	@mkdir -p $(DATASHEET)
-	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(CORE_CELLS),$(BUILD)/layout/$(cell).gds) \
+	$(PYTHON) -m khurep.layout_rules $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds) \
 	  > $(DATASHEET)/layout_rules.txt || true
 	$(PYTHON) -m khurep.snm_plot $(SIGNOFF_RUN)/khurep/spec/snm/slow_vdd_1.08_sample_* doc/datasheet_butterflies_slow.png
 	$(PYTHON) -m khurep.plot_datasheet --signoff $(SIGNOFF_RUN) --waves $(DATASHEET)/bitline_wave --out doc
