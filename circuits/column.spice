@@ -32,8 +32,9 @@ Xpch bl blb pch_n vdd vss well precharge
 Xmux bl blb rd rdb wr wrb rsel_n wsel vdd vss well sub column_mux
 
 * TIE ROW
-* One ptap1 and one ntap1; the kit's LVS deck extracts each as a resistor from its rail to the
-* substrate or well behind it. R is the kit's value for the drawn size.
+* One ptap1 and one ntap1 in a row between cells 5 and 6, which keeps every diffusion of the
+* column within 20 um of them. The kit's LVS deck extracts each as a resistor from its rail to
+* the substrate or well behind it. R is the kit's value for the drawn size.
 Xptap vss sub ptap1 R=435.6 w=0.5u l=0.5u
 Xntap vdd well ntap1 R=196.0 w=1u l=1u
 .ends column

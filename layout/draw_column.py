@@ -11,6 +11,7 @@ from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_P
 ROWS = 16
 COLUMNS = 16
 TIE_ROW_AFTER = 5       # the tie row sits on the supply edge above this row
+PERIPHERY_DEVICES = 7   # precharge and equalizer, read pair, write pair
 
 # CELL
 # The cell is drawn with its bitline contacts on its lower edge and its supply edge on top. The
@@ -415,9 +416,12 @@ def main():
     circuits = os.path.join(root, "circuits")
     count = transistor_count([os.path.join(circuits, name) for name in
                               ("bitcell.spice", "precharge.spice", "column_mux.spice", "column.spice")])
-    box = column.dbbox()
-    print("draw_column: cell %.2f x %.2f um, column %.2f x %.2f um, %d transistors in the schematic column"
-          % (CELL_WIDTH, CELL_HEIGHT, CELL_WIDTH, box.height(), count))
+    drawn = 6 * ROWS + PERIPHERY_DEVICES
+    if drawn != count:
+        raise SystemExit("draw_column: the column draws %d transistors, its schematic has %d" % (drawn, count))
+    height = row_base(ROWS - 1) + CELL_HEIGHT
+    print("draw_column: cell %.2f x %.2f um, column %.2f x %.2f um, %d transistors"
+          % (CELL_WIDTH, CELL_HEIGHT, CELL_WIDTH, height, drawn))
 
 
 main()
