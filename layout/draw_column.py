@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,  # noqa: E402
-                     METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, VIA1, VIA2, Drawing)
+                     METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, VIA1, VIA2, Drawing, fail)
 
 ROWS = 16
 COLUMNS = 16
@@ -14,10 +14,9 @@ TIE_ROW_AFTER = 5       # the tie row sits on the supply edge above this row
 PERIPHERY_DEVICES = 7   # precharge and equalizer, read pair, write pair
 
 # CELL
-# The cell is drawn with its bitline contacts on its lower edge and its supply edge on top. The
-# pass gates and pull-downs stand on the two outer n strips, the pull-ups on two p strips in the
-# well between them. The pull-ups sit one above the other, so that the two cross-couple paths
-# pass each other in Metal1 and poly without a crossing.
+# The cell is drawn with its bitline edge below and its supply edge on top. The pass gates and pull-downs stand on the two outer n strips, the pull-ups on two p strips in the
+# well between them. The pull-ups sit one above the other, so that the two cross-couple
+# paths pass each other in Metal1 and poly without a crossing.
 CELL_HEIGHT = 1.85
 STRIP_LEFT = 0.45       # n strip centre from the cell's side
 PULL_UP_LEFT = 1.37     # p strip of the q side
@@ -52,7 +51,7 @@ PERIPHERY_HEIGHT = 5.00
 RAIL_WIDTH = 0.30
 
 
-class Column(Drawing):
+class Wiring(Drawing):
     def contact(self, x, y, pad_x=0.16, pad_y=0.26):
         self.square(CONT, x, y, 0.16)
         self.box(METAL1, x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
@@ -75,7 +74,7 @@ class Column(Drawing):
 def draw_cell(layout):
     """The 6T cell in its own frame: x from 0 to CELL_WIDTH, bitline edge at y 0, supply edge at CELL_HEIGHT."""
     cell = layout.create_cell("khurep_cell")
-    d = Column(layout, cell)
+    d = Wiring(layout, cell)
     h = CELL_HEIGHT
 
     # n strips
@@ -181,7 +180,7 @@ def draw_tie_row(d, edge):
     ptap = d.layout.create_cell("ptap1", "SG13_dev", {"w": "0.5u", "l": "0.5u"})
     ntap = d.layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
     if ptap is None or ntap is None:
-        raise SystemExit("draw_column: the SG13_dev library is missing; run under klayout with KLAYOUT_PATH set")
+        fail("draw_column: the SG13_dev library is missing; run under klayout with KLAYOUT_PATH set")
     d.cell.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(db.DVector(0.15, middle - 0.25))))
     d.cell.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(WORDLINE_CONTACT_X - 0.5, middle - 0.5))))
     d.box(NWELL, WELL_LEFT, edge, WELL_RIGHT, edge + TIE_HEIGHT)
@@ -204,23 +203,16 @@ def draw_tie_row(d, edge):
     return middle
 
 
-def pmos_stack(d, x, width, bottom, rows):
-    """A vertical p or n strip: rows lists ('contact', y) and ('gate', y, length) from the bottom up."""
-    top = max(row[1] + 0.15 if row[0] == "contact" else row[1] + row[2] / 2 + 0.23 for row in rows)
-    d.box(ACTIV, x - width / 2, bottom, x + width / 2, top)
-    return top
-
-
 def draw_periphery(d):
     """Write pass pairs at the bottom, read pass pairs above them, precharge under row 0."""
     mid = CELL_WIDTH / 2
-    left, right = 0.80, CELL_WIDTH - 0.80         # write strips, 1.0 wide
-    read_left, read_right = 1.55, CELL_WIDTH - 1.55
+    left = 0.80                 # centre of the left write strip, 1.0 wide
+    read = 1.55                 # read pair contacts, from either side
     bl, blb = STRIP_LEFT, STRIP_RIGHT
 
     # WRITE PASS PAIRS
     # Two fingers each, wr on the outer strips, the bitline on the shared middle strip.
-    for x in (left, right):
+    for x in (left, CELL_WIDTH - left):
         d.box(ACTIV, x - 0.50, 0.25, x + 0.50, 1.57)
     d.box(GATPOLY, 0.12, 0.59, CELL_WIDTH - 0.12, 0.72)
     d.box(GATPOLY, 0.12, 1.10, CELL_WIDTH - 0.12, 1.23)
@@ -259,7 +251,7 @@ def draw_periphery(d):
     d.via1(0.985, 2.05, 0.21, 0.45)
     d.via2(0.985, 2.05, metal2=(0.29, 0.50), metal3=(0.20, 0.29))
     d.box(METAL3, 0.885, 0, 1.085, 2.05)
-    for side, x, line in ((-1, read_left, bl), (1, read_right, blb)):
+    for x, line in ((read, bl), (CELL_WIDTH - read, blb)):
         d.contact(x, 2.35, 0.16, 0.26)
         d.via1(x, 2.35, 0.21, 0.45, metal2=(0.20, 0.29))
         d.box(METAL2, x - 0.10, 0, x + 0.10, 2.35)
@@ -299,10 +291,10 @@ def draw_periphery(d):
 PORTS_BELOW = {"wr": 1.13, "rd": 1.55, "wsel": CELL_WIDTH / 2, "rdb": CELL_WIDTH - 1.55, "wrb": CELL_WIDTH - 1.13}
 
 
-def draw_column(layout, faults=()):
+def draw_column(layout):
     bitcell = draw_cell(layout)
     top = layout.create_cell("column")
-    d = Column(layout, top)
+    d = Wiring(layout, top)
     for row in range(ROWS):
         top.insert(db.DCellInstArray(bitcell.cell_index(), row_trans(row)))
     draw_periphery(d)
@@ -345,7 +337,7 @@ def draw_column(layout, faults=()):
 def draw_array(layout, column):
     """Sixteen columns by abutment, every other one mirrored about its side."""
     top = layout.create_cell("array")
-    d = Column(layout, top)
+    d = Wiring(layout, top)
     for index in range(COLUMNS):
         if index % 2 == 0:
             trans = db.DTrans(db.DVector(index * CELL_WIDTH, 0))
@@ -377,6 +369,7 @@ def transistor_count(netlists):
         text = open(path).read()
         for name, body in re.findall(r"^\.subckt (\w+) .*?$(.*?)^\.ends", text, re.S | re.M | re.I):
             counts[name.lower()] = body
+
     def count(name):
         total = 0
         for line in counts[name].splitlines():
@@ -398,10 +391,10 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     column = draw_column(layout)
-    bitcell = layout.cell("khurep_cell")
-    if bitcell is not None:
-        layout.delete_cell(bitcell.cell_index())
     layout.cleanup()
+    others = [cell.name for cell in layout.each_cell() if cell.cell_index() != column.cell_index()]
+    if others:
+        fail("draw_column: cells %s remain beside the column after flattening" % others)
     path = os.path.join(out, "column.gds")
     layout.write(path)
     print("draw_column: %s" % path)
@@ -418,7 +411,7 @@ def main():
                               ("bitcell.spice", "precharge.spice", "column_mux.spice", "column.spice")])
     drawn = 6 * ROWS + PERIPHERY_DEVICES
     if drawn != count:
-        raise SystemExit("draw_column: the column draws %d transistors, its schematic has %d" % (drawn, count))
+        fail("draw_column: the column draws %d transistors, its schematic has %d" % (drawn, count))
     height = row_base(ROWS - 1) + CELL_HEIGHT
     print("draw_column: cell %.2f x %.2f um, column %.2f x %.2f um, %d transistors"
           % (CELL_WIDTH, CELL_HEIGHT, CELL_WIDTH, height, drawn))

@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3,  # noqa: E402
-                     METAL4, NWELL, VIA1, VIA2, VIA3, Drawing)
+                     METAL4, NWELL, VIA1, VIA2, VIA3, Drawing, fail)
 
 # WIRING
 TRACK_WIDTH = 0.30
@@ -58,7 +58,7 @@ class Cell(Drawing):
     def device(self, kind, x, y, params):
         cell = self.layout.create_cell(kind, "SG13_dev", params)
         if cell is None:
-            raise SystemExit("draw_core: the SG13_dev library has no %s; run under klayout with KLAYOUT_PATH set" % kind)
+            fail("draw_core: the SG13_dev library has no %s; run under klayout with KLAYOUT_PATH set" % kind)
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return cell
 
@@ -283,7 +283,7 @@ def device_row(cell, kind, devices, bottom, center=None, source_order=None, gate
         strips, gates = nets
         cell.transistors += 1 if set(strips) == set(gates) else len(set(gates))
         if len(metal) != len(strips):
-            raise SystemExit("draw_core: %s drew %d strips, the row lists %d" % (device.name, len(metal), len(strips)))
+            fail("draw_core: %s drew %d strips, the row lists %d" % (device.name, len(metal), len(strips)))
         for box, net in zip(metal, strips):
             if net is None:
                 cell.box(METAL1, box.left, box.bottom - (0.3 if n_type else 0), box.right, box.top + (0 if n_type else 0.3))
@@ -688,7 +688,7 @@ def check_counts(netlist):
     wanted = {"active": ACTIVE_CELLS, "idle": IDLE_CELLS, "load": LOAD_CELLS, "dummy input": [DUMMY_INPUT]}
     wanted.update(SEGMENT_LOADS)
     if found != wanted:
-        raise SystemExit("draw_core: %s has %s, the drawing %s" % (netlist, found, wanted))
+        fail("draw_core: %s has %s, the drawing %s" % (netlist, found, wanted))
     devices = len(re.findall(r"^X\w+ .* sg13_lv_[np]mos ", body, re.M))
     return devices + 3 * (found["active"] + found["idle"]) + 3 * LOAD_CELLS * sum(SEGMENT_LOADS.values())
 
@@ -707,7 +707,7 @@ def main():
         layout.write(path)
         print("draw_core: %s" % path)
     if cell.transistors != schematic_transistors:
-        raise SystemExit("draw_core: the replica column draws %d transistors, %s has %d" % (cell.transistors, netlist, schematic_transistors))
+        fail("draw_core: the replica column draws %d transistors, %s has %d" % (cell.transistors, netlist, schematic_transistors))
     print("draw_core: replica_column holds %d transistors" % cell.transistors)
 
 

@@ -1,3 +1,5 @@
+import sys
+
 import klayout.db as db
 
 # LAYERS
@@ -36,3 +38,10 @@ class Drawing:
 
     def text(self, layer, name, x, y):
         self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def fail(message):
+    """Stop with an error. Under klayout -r a SystemExit that carries text ends with status 0, so
+    the message goes to stderr and the status is given as a number."""
+    print(message, file=sys.stderr)
+    raise SystemExit(1)

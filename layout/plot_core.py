@@ -1,7 +1,11 @@
 import os
+import sys
 
 import klayout.db as db
 import klayout.lay as lay
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import fail  # noqa: E402
 
 CELLS = ("sense_amp", "sae_driver", "replica_column")
 LONG_SIDE = 900   # pixels
@@ -22,9 +26,9 @@ layer_props = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.l
 def open_view(name):
     path = os.path.join(layout_dir, name + ".gds")
     if not os.path.exists(path):
-        raise SystemExit("plot_core: %s is missing; run make layout first" % path)
+        fail("plot_core: %s is missing; run make layout first" % path)
     if not os.path.exists(layer_props):
-        raise SystemExit("plot_core: the kit's layer colours %s are missing; set KLAYOUT_PATH" % layer_props)
+        fail("plot_core: the kit's layer colours %s are missing; set KLAYOUT_PATH" % layer_props)
     view = lay.LayoutView()
     for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
                        ("drawing-workers", "1"), ("text-lazy-rendering", "false")):
