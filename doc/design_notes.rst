@@ -1476,3 +1476,104 @@ every corner (479.7, 811.9, 323.2, 674.9 and 559.3 ps against 475.2,
 row reads 319.0 ps at slow against its 350 ps (``signoff sim
 signoff/core.toml core_sae_delay``, run folder ``build/h/csd_75``, on the
 working tree of commit b4a17f5; 319.01 ps in the CI run of 031bfbb).
+
+The drawn column
+----------------
+
+The column is drawn by ``layout/draw_column.py`` from our own 6T cell,
+3.94 x 1.85 um, under the kit's logic rules. The pass gates and pull-downs
+stand on two n strips at the cell's sides and the pull-ups on two p strips
+in the well between them. The two pull-ups sit one above the other, so the
+two cross-couple paths pass each other in Metal1 and poly without a third
+layer. Rows are mirrored in pairs about their shared bitline contacts, and
+the other edge holds the vss contacts at the cell's corners, which the
+mirrored column beside shares, and the qb side's pull-up source. Below the
+sixteen cells sit the precharge and equalizer, the read pair and the
+two-finger write pair, all at the cell's pitch, and one tie row sits
+between cells 5 and 6. The column's pitch is 3.94 x 36.40 um (143.4 um2),
+so a bit with its share of the lower edge and the tie row takes 8.96 um2.
+``signoff extract signoff/core.toml column`` names the storage nodes
+``xcell0_q`` to ``xcell15_qb`` and the bitlines ``bl`` and ``blb``.
+
+Diffusion steps too close to the gates
+--------------------------------------
+
+A 0.15 um device needs 0.30 um of diffusion under its contacts, so the pass
+gates and the pull-ups narrow under their gates. In the first drawing the
+step in width was 0.04 um from the gate, and the kit's DRC
+(``run_drc.py --no_density`` on ``build/layout/column.gds``) flagged Gat.d,
+the 0.07 um space from poly to Activ, at every step of every cell. The
+narrow parts now reach 0.07 um past each gate, which made the cell 1.85 um
+tall instead of 1.70 um. The same run found poly notches of 0.04 um between
+the lower edge's contact heads and their gate rows (Gat.b), write-pair
+contacts 0.14 um apart (Cnt.b), via pads under the minimum areas (M1.d,
+M2.d) and a thin corner where the q side's gate widens for its pull-up
+(Gat.a). The contact heads now fill the span between the gate rows, the
+contacts stand 0.34 um apart, the pads were enlarged and the jog got a
+0.2 um block.
+
+Bitline joined to the write line, and vdd in eight pieces
+---------------------------------------------------------
+
+The first kit LVS of the column (``build/lvs/column``) showed ``bl|wr`` and
+``blb|wrb`` as single nets, and the pull-ups of each pair of rows on a vdd
+net of their own. The Metal1 strap that joins the two wr strips of a write
+pair had been drawn on the bitline's side of the strip, and the vdd rails on
+the supply edges had no path between them. The strap moved to the inner
+side, and the q side's pull-up source now leaves on a Metal2 line up the
+middle of the cell that runs through the bitline edge into the next pair.
+The kit's LVS then matched ``circuits/column.spice``.
+
+Mirrored columns' substrate ties too close
+------------------------------------------
+
+The kit's DRC of the array found pSD.b, 0.24 um between the pSD of the tie
+row's ptap1 and that of the mirrored column beside it, which stood 0.15 um
+from each side. The ptap's pSD now runs out to the column's side, where it
+meets the neighbour's, and the array and the column alone are clean.
+
+Array LVS cannot match the schematic's columns
+----------------------------------------------
+
+The kit's LVS of the array against a trial netlist of sixteen columns
+(``build/lvs/array_trial.spice``) fails in both modes. The sixteen columns
+stand on one substrate, while each column of the schematic keeps its sub
+inside it, since sub is not a port of the column. The flat run merges the
+sixteen ptap1 into one resistor on one substrate net and takes 6 min 23 s,
+and the deep run makes the substrate a pin of the layout's column that the
+schematic lacks. ``make layout`` therefore runs the kit's DRC on the array
+but not its LVS. The column alone matches in both checkers.
+
+Latch-up distance with little margin
+------------------------------------
+
+With one tie row between cells 5 and 6, the farthest N+ is the top corner of
+cell 15, 19.61 um from the ptap1 by ``khurep.layout_rules`` against the
+20 um of LU.b, and the kit's LU.a and LU.b pass. A taller cell or a taller
+lower edge would need a second tie row.
+
+Layout scripts could not fail a build
+-------------------------------------
+
+Under ``klayout -zz -r`` a ``raise SystemExit("text")`` ends the run with
+status 0 and prints nothing. This came to light when a check added to the
+column script stopped the drawing with no message and ``make draw`` went
+on. The transistor-count checks of ``draw_core.py`` had the same hole. Both
+scripts now stop through ``drawing.fail``, which prints the message and
+exits with status 1.
+
+Layout pictures from one layout, byte for byte
+----------------------------------------------
+
+``make layout`` was reported to rewrite ``doc/layout_replica_column.png``
+with new bytes on every run. We could not make it happen here. Two runs of
+``make layout`` on a copy of commit 5197082 gave the same bytes, the GDS
+drawn under four hash seeds had the same shapes, and six plots in parallel
+were equal. The plot did depend on things other than the layout, though.
+Its image box came from fitting the view into KLayout's default 100 pixel
+viewport, the PNG carried that box and the cell's name as text chunks, and
+without the kit's layer file it fell back to default colours. The plot now
+renders the cell's own box, widened by 3%, at a fixed size with one drawing
+worker and no lazy text, writes the pixels without metadata, and stops when
+the layer file is missing. Two runs of ``make layout`` on this branch gave
+identical PNGs (``cmp`` on all four).

@@ -189,16 +189,25 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 ## Drawn core
 
 `layout/draw_core.py` draws the sense amplifier, the SAE driver and the
-replica column with the kit's PCells. The GDS is written to `build/layout/`
-and never committed. `signoff/core.toml` holds the three cells with DRC,
-LVS, extraction and one row on each block alone, and `signoff/khurep.toml`
-simulates every bench that holds them from the extracted netlists.
+replica column with the kit's PCells. `layout/draw_column.py` draws the
+array's column, sixteen hand-drawn 6T cells with their tie row, precharge
+and pass pairs, and the array of sixteen columns. The GDS is written to
+`build/layout/` and never committed. `signoff/core.toml` holds the four
+listed cells with DRC, LVS, extraction and the rows on each block alone, and
+`signoff/khurep.toml` simulates every bench that holds them from the
+extracted netlists. `make layout` also runs the kit's KLayout DRC on every
+drawn cell and on the array, and writes the pictures below from the GDS.
 
 | Cell | Area | Picture |
 |---|---|---|
 | sense_amp | 390 um2 | doc/layout_sense_amp.png |
 | sae_driver | 94 um2 | doc/layout_sae_driver.png |
 | replica_column | 2578 um2 | doc/layout_replica_column.png |
+| column | 143.4 um2 at its pitch of 3.94 x 36.40 um | doc/layout_array_corner.png (lower left of the array) |
+
+The column's cell is 3.94 x 1.85 um (7.29 um2), and a bit with its share of
+the precharge, pass pairs and tie row takes 8.96 um2. The column holds 103
+transistors and one ptap1 and one ntap1.
 
 The sense amplifier's input pair is four fingers drawn ABBA between two
 dummies. The replica column holds two active cells on RBL and one dummy
