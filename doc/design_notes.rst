@@ -1495,6 +1495,13 @@ so a bit with its share of the lower edge and the tie row takes 8.96 um2.
 ``signoff extract signoff/core.toml column`` names the storage nodes
 ``xcell0_q`` to ``xcell15_qb`` and the bitlines ``bl`` and ``blb``.
 
+The extracted wiring is heavier than the estimates that the array's
+schematic carries. On commit 261c8cd the wire capacitance of ``build/extracted/column.spice``
+sums to 10.98 fF on bl and 9.99 fF on blb, against the 8 fF estimate, and
+to 1.345 fF for one column's piece of a wordline, 21.5 fF over sixteen
+columns, against the 13 fF estimate. The junctions of the cells' pass gates
+come on top, in the devices.
+
 Diffusion steps too close to the gates
 --------------------------------------
 
