@@ -1,22 +1,12 @@
 import os
 import re
+import sys
 
 import klayout.db as db
 
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-NWELL = (31, 0)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3,  # noqa: E402
+                     METAL4, NWELL, VIA1, VIA2, VIA3, Drawing, fail)
 
 # WIRING
 TRACK_WIDTH = 0.30
@@ -53,10 +43,10 @@ COMB_WIDTH = 0.22       # a Via3 inside with 0.015 um to spare
 COMB_PITCH = 0.43
 
 
-class Cell:
+class Cell(Drawing):
     def __init__(self, layout, name):
-        self.layout = layout
-        self.top = layout.create_cell(name)
+        super().__init__(layout, layout.create_cell(name))
+        self.top = self.cell
         self.channels = []
         self.device_right = 0.0
         self.swap = {}          # net pairs drawn as mirror images about x = 0, as NET< and NET> pieces
@@ -65,17 +55,10 @@ class Cell:
         self.spine_span = {}
         self.transistors = 0
 
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
     def device(self, kind, x, y, params):
         cell = self.layout.create_cell(kind, "SG13_dev", params)
         if cell is None:
-            raise SystemExit("draw_core: the SG13_dev library has no %s; run under klayout with KLAYOUT_PATH set" % kind)
+            fail("draw_core: the SG13_dev library has no %s; run under klayout with KLAYOUT_PATH set" % kind)
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return cell
 
@@ -300,7 +283,7 @@ def device_row(cell, kind, devices, bottom, center=None, source_order=None, gate
         strips, gates = nets
         cell.transistors += 1 if set(strips) == set(gates) else len(set(gates))
         if len(metal) != len(strips):
-            raise SystemExit("draw_core: %s drew %d strips, the row lists %d" % (device.name, len(metal), len(strips)))
+            fail("draw_core: %s drew %d strips, the row lists %d" % (device.name, len(metal), len(strips)))
         for box, net in zip(metal, strips):
             if net is None:
                 cell.box(METAL1, box.left, box.bottom - (0.3 if n_type else 0), box.right, box.top + (0 if n_type else 0.3))
@@ -705,7 +688,7 @@ def check_counts(netlist):
     wanted = {"active": ACTIVE_CELLS, "idle": IDLE_CELLS, "load": LOAD_CELLS, "dummy input": [DUMMY_INPUT]}
     wanted.update(SEGMENT_LOADS)
     if found != wanted:
-        raise SystemExit("draw_core: %s has %s, the drawing %s" % (netlist, found, wanted))
+        fail("draw_core: %s has %s, the drawing %s" % (netlist, found, wanted))
     devices = len(re.findall(r"^X\w+ .* sg13_lv_[np]mos ", body, re.M))
     return devices + 3 * (found["active"] + found["idle"]) + 3 * LOAD_CELLS * sum(SEGMENT_LOADS.values())
 
@@ -724,7 +707,7 @@ def main():
         layout.write(path)
         print("draw_core: %s" % path)
     if cell.transistors != schematic_transistors:
-        raise SystemExit("draw_core: the replica column draws %d transistors, %s has %d" % (cell.transistors, netlist, schematic_transistors))
+        fail("draw_core: the replica column draws %d transistors, %s has %d" % (cell.transistors, netlist, schematic_transistors))
     print("draw_core: replica_column holds %d transistors" % cell.transistors)
 
 
