@@ -201,7 +201,7 @@ datasheet: deps draw
 	$(PYTHON) -m khurep.snm_plot $(SIGNOFF_RUN)/khurep/spec/snm/slow_vdd_1.08_sample_* doc/datasheet_butterflies_slow.png
 	$(PYTHON) -m khurep.plot_datasheet --signoff $(SIGNOFF_RUN) --waves $(DATASHEET)/bitline_wave --out doc
 	$(PYTHON) -m khurep.datasheet --signoff $(SIGNOFF_RUN) --input-stage $(DATASHEET)/input_stage \
-	  --layout-rules $(DATASHEET)/layout_rules.txt --out doc/datasheet.md
+	  --layout-rules $(DATASHEET)/layout_rules.txt --layout $(BUILD)/layout --out doc/datasheet.md
 
 # TESTS AND SIGN-OFF
 test: deps draw kit_lvs

@@ -11,6 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from khurep import column_caps
+
 CORNERS = ("typ", "slow", "fast", "sf", "fs")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -53,6 +55,9 @@ CURVES = [
 
 class DatasheetError(Exception):
     pass
+
+
+BOUNDARY = (189, 4)     # the kit's prBoundary.boundary, drawn at each cell's abutment pitch
 
 
 # READERS
@@ -201,6 +206,28 @@ def parse_space(text, path, number):
     if spaced:
         return float(spaced.group(1)), float(spaced.group(2)), spaced.group(3) == "ok"
     raise DatasheetError(f"{path}:{number}: unknown result {text!r}")
+
+
+def read_pitch(path, cell_name):
+    """Width and height in um of the boundary that a cell of a GDS file carries at its pitch."""
+    import klayout.db as db
+
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path} is missing; run make draw")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise DatasheetError(f"{path} is not a readable layout ({str(error).splitlines()[0]})")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise DatasheetError(f"{path} has no cell {cell_name}")
+    index = layout.find_layer(*BOUNDARY)
+    boxes = [shape.dbbox() for shape in cell.shapes(index).each()] if index is not None else []
+    if len(boxes) != 1:
+        raise DatasheetError(f"{path}: cell {cell_name} has {len(boxes)} boundary shapes on "
+                             f"{BOUNDARY[0]}/{BOUNDARY[1]}, not one")
+    return boxes[0].width(), boxes[0].height()
 
 
 def read_config(path, root):
@@ -555,7 +582,7 @@ def write(args):
     add("## Rows of the specification")
     add("")
     add("Every row of khurep.toml, met or not. A figure is extracted when its bench holds one of the drawn "
-        "cells (sense amplifier, SAE driver, replica column), which are then simulated from their "
+        "cells (sense amplifier, SAE driver, replica column, array column), which are then simulated from their "
         "extracted layouts with the rest of the circuit from its schematic. It is model when it comes from "
         "the real-number model and schematic otherwise.")
     add("")
@@ -575,6 +602,10 @@ def write(args):
     add("## Layout")
     add("")
     add(layout_text(core, rules, bench_run))
+    add("")
+    add("### Array")
+    add("")
+    add(array_text(core_dir, args.layout, core_run, bench_run))
     add("")
 
     add("## Curves")
@@ -606,6 +637,50 @@ def goal_rows(report, config):
     return rows
 
 
+def array_text(core_dir, layout_dir, core_run, bench_run):
+    try:
+        caps = column_caps.column_figures(Path(core_dir) / "netlists" / "column.spice")
+    except column_caps.CapsError as error:
+        raise DatasheetError(str(error))
+    gds = Path(layout_dir) / "column.gds"
+    cell_width, cell_height = read_pitch(gds, "khurep_cell")
+    column_width, column_height = read_pitch(gds, "column")
+    rows_per_column = column_caps.ROWS
+    bit = column_width * column_height / rows_per_column
+    size = [
+        ("Cell", f"{cell_width:.2f} x {cell_height:.2f}", f"{cell_width * cell_height:.2f}"),
+        ("Column of sixteen cells with its tie row, precharge and pass pairs",
+         f"{column_width:.2f} x {column_height:.2f}", f"{column_width * column_height:.1f}"),
+        ("Bit, with its share of the tie row, precharge and pass pairs", "", f"{bit:.2f}"),
+        ("Array of sixteen columns", f"{column_caps.COLUMNS * column_width:.2f} x {column_height:.2f}",
+         f"{column_caps.COLUMNS * column_width * column_height:.0f}"),
+    ]
+    wire = [
+        ("Bitline bl, one column", number(caps["bl_wire_fF"], 3), number(column_caps.BITLINE_ESTIMATE, 3)),
+        ("Bitline blb, one column", number(caps["blb_wire_fF"], 3), number(column_caps.BITLINE_ESTIMATE, 3)),
+        ("Wordline, one column's piece", number(caps["wl_segment_max_fF"], 3),
+         number(column_caps.ROW_WORDLINE_ESTIMATE / column_caps.COLUMNS, 3)),
+        ("Wordline, a row of sixteen columns", number(caps["wl_row_wire_fF"], 3),
+         number(column_caps.ROW_WORDLINE_ESTIMATE, 3)),
+    ]
+    return "\n".join([
+        "The array is sixteen drawn columns placed by abutment, each of sixteen cells of our own under the "
+        "kit's logic rules, with one tie row and, at its lower edge, the precharge with its equalizer and the "
+        "read and write pass pairs at the cell's pitch. Sizes are the boundaries at the abutment pitch in the "
+        f"drawing of {bench_run}:",
+        "",
+        markdown_table(["Part", "Pitch (um)", "Area (um2)"], size),
+        "",
+        "Wire capacitance of the column's extracted netlist in the core run (" + core_run + "), every "
+        "coupling counted whole, beside the estimates that the schematic array carried before the column "
+        "was drawn. The junctions and gates of the devices come on top, in the device models.",
+        "",
+        markdown_table(["Net", "Drawn (fF)", "Estimate (fF)"], wire),
+        "",
+        "![Lower left corner of the array](layout_array_corner.png)",
+    ])
+
+
 def layout_text(core, rules, bench_run):
     checks = core["checks"]
     cells = sorted(rules)
@@ -634,9 +709,11 @@ def layout_text(core, rules, bench_run):
     text = markdown_table(header, lines)
     return (text + "\n\nArea, wiring, DRC (the kit's KLayout deck) and LVS (Magic and netgen) come from the core "
             "run. The LU.b distance and the space beside wide Metal1 to Metal5 and TopMetal2 lines are our own "
-            f"measurement (`python3 -m khurep.layout_rules`) on the cells drawn by layout/draw_core.py in "
-            f"{bench_run}. The kit's DRC stays the verdict on every rule. The drawings are in "
-            "layout_sense_amp.png, layout_sae_driver.png and layout_replica_column.png beside this file.")
+            "measurement (`python3 -m khurep.layout_rules`) on the cells drawn by layout/draw_core.py and "
+            f"layout/draw_column.py, and on the array, in {bench_run}. The kit's DRC stays the verdict on every "
+            "rule. The array is no listed cell, so the core run neither checks nor extracts it; `make layout` runs "
+            "the kit's DRC on it. The drawings are in layout_sense_amp.png, layout_sae_driver.png and "
+            "layout_replica_column.png beside this file.")
 
 
 def check_text(item):
@@ -650,6 +727,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="build/signoff")
     parser.add_argument("--input-stage", default="build/datasheet/input_stage")
     parser.add_argument("--layout-rules", default="build/datasheet/layout_rules.txt")
+    parser.add_argument("--layout", default="build/layout")
     parser.add_argument("--config", default="signoff/khurep.toml")
     parser.add_argument("--core-config", default="signoff/core.toml")
     parser.add_argument("--root", default=".")

@@ -163,6 +163,50 @@ def test_waves_bad_fails(case, message):
         plot_datasheet.read_waves(CASES / case)
 
 
+# ARRAY PITCH
+def write_column_gds(path, boundaries):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("column")
+    for name, boxes in boundaries.items():
+        cell = top if name == "column" else layout.create_cell(name)
+        if cell is not top:
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, 5))))
+        for width, height in boxes:
+            cell.shapes(layout.layer(*datasheet.BOUNDARY)).insert(db.DBox(0, 0, width, height))
+        cell.shapes(layout.layer(1, 0)).insert(db.DBox(-0.2, -0.2, 0.5, 0.5))
+    layout.write(str(path))
+    return path
+
+
+def test_pitch_known(tmp_path):
+    path = write_column_gds(tmp_path / "column.gds", {"khurep_cell": [(3.9, 1.8)], "column": [(3.9, 36.0)]})
+    assert datasheet.read_pitch(path, "khurep_cell") == pytest.approx((3.9, 1.8))
+    assert datasheet.read_pitch(path, "column") == pytest.approx((3.9, 36.0))
+
+
+@pytest.mark.parametrize("boundaries, cell, message", [
+    ({"khurep_cell": [], "column": [(3.9, 36.0)]}, "khurep_cell", "0 boundary shapes"),
+    ({"khurep_cell": [(3.9, 1.8), (1.0, 1.0)], "column": [(3.9, 36.0)]}, "khurep_cell", "2 boundary shapes"),
+    ({"column": [(3.9, 36.0)]}, "khurep_cell", "no cell khurep_cell"),
+])
+def test_pitch_bad_fails(tmp_path, boundaries, cell, message):
+    path = write_column_gds(tmp_path / "column.gds", boundaries)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_pitch(path, cell)
+
+
+def test_pitch_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.read_pitch(tmp_path / "none.gds", "column")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(DatasheetError, match="not a readable layout"):
+        datasheet.read_pitch(garbled, "column")
+
+
 # WHOLE DOCUMENT
 def signoff_tree(tmp_path):
     for config, report, table, values in (
@@ -176,7 +220,12 @@ def signoff_tree(tmp_path):
         folder = tmp_path / "input_stage" / "spec" / "input_stage" / corner
         folder.mkdir(parents=True)
         shutil.copy(CASES / f"datasheet_input_stage_{corner}.txt", folder / "run.log")
+    (tmp_path / "signoff" / "core" / "netlists").mkdir()
+    shutil.copy(CASES / "column_caps_known.spice", tmp_path / "signoff" / "core" / "netlists" / "column.spice")
+    (tmp_path / "layout").mkdir()
+    write_column_gds(tmp_path / "layout" / "column.gds", {"khurep_cell": [(2.0, 1.5)], "column": [(2.0, 24.0)]})
     return ["--signoff", str(tmp_path / "signoff"), "--input-stage", str(tmp_path / "input_stage"),
+            "--layout", str(tmp_path / "layout"),
             "--layout-rules", str(CASES / "datasheet_layout_rules.txt"),
             "--core-config", str(CASES / "datasheet_core.toml"), "--root", str(ROOT),
             "--out", str(tmp_path / "datasheet.md")]
@@ -193,6 +242,18 @@ def test_document_known(tmp_path):
     assert "| Largest step (ps) | 119 | 221 | 72 | 113 | 170 |" in text
     assert "| Model access time against the transistors | at most 10 |  | % |  |  | not measured |" in text
     assert "on a working tree that equals no commit" in text
+    assert "| Cell | 2.00 x 1.50 | 3.00 |" in text
+    assert "| Bit, with its share of the tie row, precharge and pass pairs |  | 3.00 |" in text
+    assert "| Bitline bl, one column | 3.5 | 8 |" in text
+    assert "| Wordline, a row of sixteen columns | 25.6 | 13 |" in text
+
+
+def test_document_without_column_netlist_fails(tmp_path, capsys):
+    args = signoff_tree(tmp_path)
+    (tmp_path / "signoff" / "core" / "netlists" / "column.spice").unlink()
+    assert datasheet.main(args) == 1
+    assert "column.spice" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
 
 
 def test_document_without_input_stage_fails(tmp_path):
