@@ -293,3 +293,55 @@ against those files.
        with each block's current (design notes, the third standby attempt).
        No array-source bias was built, because the cuts in the periphery
        and the cell's 0.2 um pull-up met the stretch row without it. Exists.
+
+Review of the drawn array
+-------------------------
+
+The plan's section on the drawn array and its column was read against the
+built netlists, benches, layout script and the sign-off tool's documented
+behaviour. Nothing was simulated for the review, and its figures are
+estimates from the netlists and the run-time table. The cases below were
+checked against those files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 8 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The bitline rows would not see the drawn bitline. The bitline bench
+       and the model's read bench built their own four columns of
+       schematic cells with an 8 fF capacitor a line. With the whole array
+       drawn as one leaf they would keep that estimate, so measuring them
+       again would measure nothing new. Moving the bitline bench onto the
+       whole drawn array would take it from about 900 to about 1980
+       transistors and the CI run past its 200 CPU minutes.
+     - high
+     - The drawn leaf is one column of sixteen cells with its bitline pair,
+       wordline pieces, tie row, precharge and pass pairs. The array places
+       sixteen of them, and every bench that holds bitlines instantiates
+       columns, four in the bitline and model read benches.
+     - COVERAGE_21
+   * - The kit's KLayout LVS would fail on the array. The kit's deck
+       extracts every tie as a device with the bodies on the nets behind
+       it, while the schematic cell tied its bodies to vdd and vss and the
+       array had no ties. The kit LVS target converted only the leaf's own
+       file, so the included cell would be undefined and ``make layout``,
+       ``make test`` and CI would stop.
+     - high
+     - The column's schematic carries its ptap1 and ntap1, and its cell,
+       precharge and pass pairs take their bodies as ports on the nets
+       behind the ties. The netlist for the kit's LVS is written from every
+       file that the column includes.
+     - COVERAGE_22
+   * - Precharge and mux slices fail latch-up alone. signoff checks each
+       listed cell alone, 60 um from anything else, with LU.a and LU.b. A
+       precharge slice of three p devices has no well tie and a mux slice
+       no substrate tie, while the array's tie rows would sit in another
+       leaf.
+     - medium
+     - The precharge and the pass pairs are drawn inside the column, under
+       the same tie row as its cells, and are no leaves of their own.
+     - COVERAGE_23
