@@ -144,10 +144,13 @@ def draw_cell(layout):
     d.via1(WORDLINE_CONTACT_X, WORDLINE_Y)
     d.via2(WORDLINE_CONTACT_X, WORDLINE_Y, metal2=(0.50, 0.29), metal3=(0.29, 0.20))
 
-    # Metal2: bitlines and vss on the sides, vdd up the middle
+    # Metal2: bitlines and vss on the sides, vdd over both pull-ups
+    # Only the q side's vdd line is needed for the pull-up source. The qb side's mirrors it, so
+    # that blb has vdd at the same space as bl.
     for x in (0, STRIP_LEFT, STRIP_RIGHT, CELL_WIDTH):
         d.box(METAL2, x - 0.10, 0, x + 0.10, h)
-    d.box(METAL2, PULL_UP_LEFT - 0.10, 0, PULL_UP_LEFT + 0.10, h + 0.10)
+    for x in (PULL_UP_LEFT, PULL_UP_RIGHT):
+        d.box(METAL2, x - 0.10, 0, x + 0.10, h + 0.10)
     d.box(METAL2, PULL_UP_LEFT - 0.10, h - 0.10, PULL_UP_RIGHT + 0.145, h + 0.10)
     d.via2(WORDLINE_CONTACT_X, h, metal2=(0.29, 0.20), metal3=(0.29, RAIL_WIDTH))
 
@@ -251,6 +254,13 @@ def draw_periphery(d):
     d.via1(0.985, 2.05, 0.21, 0.45)
     d.via2(0.985, 2.05, metal2=(0.29, 0.50), metal3=(0.20, 0.29))
     d.box(METAL3, 0.885, 0, 1.085, 2.05)
+
+    # A second rsel_n stack mirrors the gate contact for blb. It has no poly below it and joins
+    # the port through a loop under the bitlines' ends.
+    d.via2(CELL_WIDTH - 0.985, 2.05, metal2=(0.29, 0.50), metal3=(0.20, 0.29))
+    d.box(METAL3, CELL_WIDTH - 1.085, 0.35, CELL_WIDTH - 0.885, 2.05)
+    d.box(METAL3, 0.885, 0.35, CELL_WIDTH - 0.885, 0.55)
+
     for x, line in ((read, bl), (CELL_WIDTH - read, blb)):
         d.contact(x, 2.35, 0.16, 0.26)
         d.via1(x, 2.35, 0.21, 0.45, metal2=(0.20, 0.29))
@@ -271,6 +281,11 @@ def draw_periphery(d):
     d.via1(0.985, 3.91, 0.21, 0.45)
     d.via2(0.985, 3.91, metal2=(0.29, 0.50), metal3=(0.29, 0.20))
     d.box(METAL3, 0, 3.81, CELL_WIDTH, 4.01)
+
+    # The pch_n stub beside blb stands for the gate contact beside bl. With no poly or Metal1
+    # under it, it is drawn taller than the contact's pad to give blb the same 0.19 fF.
+    d.via2(CELL_WIDTH - 0.985, 3.91, metal2=(0.29, 0.78), metal3=(0.29, 0.20))
+
     d.square(CONT, a, 3.40, 0.16)
     d.box(METAL1, a - 0.13, 3.32, blb + 0.145, 3.48)
     d.via1(blb, 3.40, 0.29, 0.21)
@@ -279,7 +294,11 @@ def draw_periphery(d):
     d.via1(blb, 3.91, 0.29, 0.21)
     d.contact(a, 3.91, 0.16, 0.26)
     d.via1(a, 3.91, 0.21, 0.45, metal2=(0.20, 0.29))
-    d.box(METAL2, a - 0.10, 3.91, a + 0.10, PERIPHERY_HEIGHT)
+
+    # vdd up the middle, equally far from both bitlines
+    d.box(METAL2, a - 0.10, 3.81, mid + 0.10, 4.01)
+    d.box(METAL2, mid - 0.10, 3.81, mid + 0.10, PERIPHERY_HEIGHT)
+
     for x in (a, b):
         d.square(CONT, x, 4.42, 0.16)
     d.box(METAL1, bl - 0.145, 4.34, b + 0.13, 4.50)
