@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,  # noqa: E402
-                     METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, VIA1, VIA2, Drawing, fail)
+                     METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PR_BOUNDARY, PSD, VIA1, VIA2, Drawing, fail)
 
 ROWS = 16
 COLUMNS = 16
@@ -157,6 +157,8 @@ def draw_cell(layout):
     # Metal3: the wordline and the vdd rail, across the cell
     d.box(METAL3, 0, WORDLINE_Y - 0.10, CELL_WIDTH, WORDLINE_Y + 0.10)
     d.box(METAL3, 0, h - RAIL_WIDTH / 2, CELL_WIDTH, h + RAIL_WIDTH / 2)
+
+    d.box(PR_BOUNDARY, 0, 0, CELL_WIDTH, h)
     return cell
 
 
@@ -184,8 +186,9 @@ def draw_tie_row(d, edge):
     ntap = d.layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
     if ptap is None or ntap is None:
         fail("draw_column: the SG13_dev library is missing; run under klayout with KLAYOUT_PATH set")
-    d.cell.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(db.DVector(0.15, middle - 0.25))))
-    d.cell.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(WORDLINE_CONTACT_X - 0.5, middle - 0.5))))
+    for tap, x, y in ((ptap, 0.15, middle - 0.25), (ntap, WORDLINE_CONTACT_X - 0.5, middle - 0.5)):
+        d.cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x, y)))).flatten()
+        d.layout.delete_cell(tap.cell_index())
     d.box(NWELL, WELL_LEFT, edge, WELL_RIGHT, edge + TIE_HEIGHT)
 
     # The ptap's pSD runs out to the side, where it meets the mirrored column's (pSD.b).
@@ -324,7 +327,6 @@ def draw_column(layout):
     for row in range(1, ROWS, 2):
         for x in (STRIP_LEFT, STRIP_RIGHT):
             d.square(CONT, x, row_base(row), 0.16)
-    top.flatten(True)
 
     # storage node labels, named as the schematic's xcell{r}/q
     for row in range(ROWS):
@@ -334,6 +336,8 @@ def draw_column(layout):
 
     # port labels
     height = row_base(ROWS - 1) + CELL_HEIGHT
+    d.box(PR_BOUNDARY, 0, 0, CELL_WIDTH, height)
+
     ports = []
     for row in range(ROWS):
         ports.append(("wl%d" % row, METAL3, CELL_WIDTH / 2, to_column(row, 0, WORDLINE_Y)[1], CELL_WIDTH, 0.20))
@@ -411,9 +415,9 @@ def main():
     layout.dbu = 0.001
     column = draw_column(layout)
     layout.cleanup()
-    others = [cell.name for cell in layout.each_cell() if cell.cell_index() != column.cell_index()]
+    others = [cell.name for cell in layout.each_cell() if cell.name not in ("column", "khurep_cell")]
     if others:
-        fail("draw_column: cells %s remain beside the column after flattening" % others)
+        fail("draw_column: cells %s remain beside the column and its cell" % others)
     path = os.path.join(out, "column.gds")
     layout.write(path)
     print("draw_column: %s" % path)

@@ -20,6 +20,7 @@ METAL3_TEXT = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 NWELL = (31, 0)
+PR_BOUNDARY = (189, 4)
 
 
 class Drawing:
