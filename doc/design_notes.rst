@@ -1584,3 +1584,66 @@ renders the cell's own box, widened by 3%, at a fixed size with one drawing
 worker and no lazy text, writes the pixels without metadata, and stops when
 the layer file is missing. Two runs of ``make layout`` on this branch gave
 identical PNGs (``cmp`` on all four).
+
+Bitline pair loaded unequally by its neighbours
+-----------------------------------------------
+
+The first extraction of the drawn column gave bl 10.98 fF of wire and blb
+9.99 fF, a 10% difference that a sense amplifier reads as an offset in every
+read. Summing the extracted netlist's capacitors by neighbour showed where
+it came from. The cell's only vdd line in Metal2 runs over the q side's
+pull-up, 0.72 um from bl, and nothing stood at that space from blb. The
+same line shields bl from the wordline's fringe, so blb saw more wordline.
+In the lower edge the gate contacts of the precharge and of the read pair,
+with their Metal2 pads, sit 0.29 um from bl only, and the precharge's vdd
+rose to the supply edge on the bl side.
+
+We drew the neighbours as mirror images wherever the devices allow.
+
+* The cell has a second vdd line over the qb side's pull-up, at 0.72 um from
+  blb. It carries no current.
+* A second rsel_n stack stands at the mirror place of the read pair's gate
+  contact and joins the port through a Metal3 loop below the bitlines' ends.
+* A pch_n stub on the pch_n line stands beside blb where the precharge's
+  gate contact stands beside bl. It has no poly or Metal1 under it, so it is
+  0.78 um tall against the contact's 0.50 um pad, which gives blb the same
+  0.19 fF.
+* The precharge's vdd goes up the middle of the column.
+
+``signoff extract signoff/core.toml column``, then ``python3 -m
+khurep.column_caps build/extracted/column.spice`` and the capacitors summed
+by neighbour, on commit 0a985c9 (before) and on commit b118db3 (after),
+2026-12-26:
+
+=============  =========  ==========  ========  =========
+Neighbour      bl before  blb before  bl after  blb after
+=============  =========  ==========  ========  =========
+vss            6.534      6.532       6.533     6.531
+vdd            2.406      1.360       2.402     2.371
+wordlines      0.387      0.580       0.387     0.385
+pch_n          0.183      0.055       0.186     0.186
+rsel_n         0.124      0.011       0.126     0.113
+storage nodes  0.817      0.886       0.817     0.786
+other line     0.149      0.149       0.146     0.146
+write line     0.265      0.270       0.265     0.270
+read line      0.106      0.134       0.106     0.110
+wsel           0.012      0.015       0.011     0.015
+total          10.982     9.991       10.979    10.912
+=============  =========  ==========  ========  =========
+
+All values are in fF. The two lines now differ by 0.6%, and vdd by 1.3%.
+The storage nodes count the cell's own q and qb nodes together, and the
+read and write lines count rd, rdb, wr and wrb on either bitline. The
+devices and their junctions are the same as before, so the circuits keep
+their values. The extra vdd line lies under every wordline, which takes a
+column's piece of a wordline from 1.345 to 1.405 fF, 22.5 fF over the
+sixteen columns. A column's pch_n rose from 0.96 to 1.14 fF and its rsel_n
+from 0.69 to 1.12 fF. The cell keeps its pitch of 3.94 x 1.85 um.
+
+The cell and the column now carry a prBoundary (189/4) at their pitch,
+3.94 x 1.85 um and 3.94 x 36.40 um (143.4 um2). The column keeps the cell as
+a child, so the cell's boundary can be read from the GDS. The kit's LVS of
+the column still matches. ``signoff run signoff/core.toml --only
+drc,lvs,pex`` passes and reports 156.46 um2 for the column. That is the
+bounding box of all layers, 4.24 x 36.90 um, since the NWell and the vss
+corners' Activ reach past the pitch. It does not read the prBoundary.

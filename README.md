@@ -209,7 +209,9 @@ The column's cell is 3.94 x 1.85 um (7.29 um2), and a bit with its share of
 the precharge, pass pairs and tie row takes 8.96 um2. The column holds 103
 transistors and one ptap1 and one ntap1. The pictures are written by
 `make layout` (`layout/plot_core.py`) from the GDS; those committed now were
-made on commit 261c8cd on 2026-12-26, and two runs gave the same bytes.
+made on commit b118db3 on 2026-12-26, and two runs gave the same bytes. The
+cell and the column carry a prBoundary at their pitch, while signoff's
+area figure for the column is its bounding box, 156.46 um2.
 
 The sense amplifier's input pair is four fingers drawn ABBA between two
 dummies. The replica column holds two active cells on RBL and one dummy
