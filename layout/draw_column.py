@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT,  # noqa: E402
-                     METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, VIA1, VIA2, Drawing, fail)
+                     METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PR_BOUNDARY, PSD, VIA1, VIA2, Drawing, fail)
 
 ROWS = 16
 COLUMNS = 16
@@ -144,16 +144,21 @@ def draw_cell(layout):
     d.via1(WORDLINE_CONTACT_X, WORDLINE_Y)
     d.via2(WORDLINE_CONTACT_X, WORDLINE_Y, metal2=(0.50, 0.29), metal3=(0.29, 0.20))
 
-    # Metal2: bitlines and vss on the sides, vdd up the middle
+    # Metal2: bitlines and vss on the sides, vdd over both pull-ups
+    # Only the q side's vdd line is needed for the pull-up source. The qb side's mirrors it, so
+    # that blb has vdd at the same space as bl.
     for x in (0, STRIP_LEFT, STRIP_RIGHT, CELL_WIDTH):
         d.box(METAL2, x - 0.10, 0, x + 0.10, h)
-    d.box(METAL2, PULL_UP_LEFT - 0.10, 0, PULL_UP_LEFT + 0.10, h + 0.10)
+    for x in (PULL_UP_LEFT, PULL_UP_RIGHT):
+        d.box(METAL2, x - 0.10, 0, x + 0.10, h + 0.10)
     d.box(METAL2, PULL_UP_LEFT - 0.10, h - 0.10, PULL_UP_RIGHT + 0.145, h + 0.10)
     d.via2(WORDLINE_CONTACT_X, h, metal2=(0.29, 0.20), metal3=(0.29, RAIL_WIDTH))
 
     # Metal3: the wordline and the vdd rail, across the cell
     d.box(METAL3, 0, WORDLINE_Y - 0.10, CELL_WIDTH, WORDLINE_Y + 0.10)
     d.box(METAL3, 0, h - RAIL_WIDTH / 2, CELL_WIDTH, h + RAIL_WIDTH / 2)
+
+    d.box(PR_BOUNDARY, 0, 0, CELL_WIDTH, h)
     return cell
 
 
@@ -181,8 +186,9 @@ def draw_tie_row(d, edge):
     ntap = d.layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
     if ptap is None or ntap is None:
         fail("draw_column: the SG13_dev library is missing; run under klayout with KLAYOUT_PATH set")
-    d.cell.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(db.DVector(0.15, middle - 0.25))))
-    d.cell.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(db.DVector(WORDLINE_CONTACT_X - 0.5, middle - 0.5))))
+    for tap, x, y in ((ptap, 0.15, middle - 0.25), (ntap, WORDLINE_CONTACT_X - 0.5, middle - 0.5)):
+        d.cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x, y)))).flatten()
+        d.layout.delete_cell(tap.cell_index())
     d.box(NWELL, WELL_LEFT, edge, WELL_RIGHT, edge + TIE_HEIGHT)
 
     # The ptap's pSD runs out to the side, where it meets the mirrored column's (pSD.b).
@@ -251,6 +257,13 @@ def draw_periphery(d):
     d.via1(0.985, 2.05, 0.21, 0.45)
     d.via2(0.985, 2.05, metal2=(0.29, 0.50), metal3=(0.20, 0.29))
     d.box(METAL3, 0.885, 0, 1.085, 2.05)
+
+    # A second rsel_n stack mirrors the gate contact for blb. It has no poly below it and joins
+    # the port through a loop under the bitlines' ends.
+    d.via2(CELL_WIDTH - 0.985, 2.05, metal2=(0.29, 0.50), metal3=(0.20, 0.29))
+    d.box(METAL3, CELL_WIDTH - 1.085, 0.35, CELL_WIDTH - 0.885, 2.05)
+    d.box(METAL3, 0.885, 0.35, CELL_WIDTH - 0.885, 0.55)
+
     for x, line in ((read, bl), (CELL_WIDTH - read, blb)):
         d.contact(x, 2.35, 0.16, 0.26)
         d.via1(x, 2.35, 0.21, 0.45, metal2=(0.20, 0.29))
@@ -271,6 +284,11 @@ def draw_periphery(d):
     d.via1(0.985, 3.91, 0.21, 0.45)
     d.via2(0.985, 3.91, metal2=(0.29, 0.50), metal3=(0.29, 0.20))
     d.box(METAL3, 0, 3.81, CELL_WIDTH, 4.01)
+
+    # The pch_n stub beside blb stands for the gate contact beside bl. With no poly or Metal1
+    # under it, it is drawn taller than the contact's pad to give blb the same 0.19 fF.
+    d.via2(CELL_WIDTH - 0.985, 3.91, metal2=(0.29, 0.78), metal3=(0.29, 0.20))
+
     d.square(CONT, a, 3.40, 0.16)
     d.box(METAL1, a - 0.13, 3.32, blb + 0.145, 3.48)
     d.via1(blb, 3.40, 0.29, 0.21)
@@ -279,7 +297,11 @@ def draw_periphery(d):
     d.via1(blb, 3.91, 0.29, 0.21)
     d.contact(a, 3.91, 0.16, 0.26)
     d.via1(a, 3.91, 0.21, 0.45, metal2=(0.20, 0.29))
-    d.box(METAL2, a - 0.10, 3.91, a + 0.10, PERIPHERY_HEIGHT)
+
+    # vdd up the middle, equally far from both bitlines
+    d.box(METAL2, a - 0.10, 3.81, mid + 0.10, 4.01)
+    d.box(METAL2, mid - 0.10, 3.81, mid + 0.10, PERIPHERY_HEIGHT)
+
     for x in (a, b):
         d.square(CONT, x, 4.42, 0.16)
     d.box(METAL1, bl - 0.145, 4.34, b + 0.13, 4.50)
@@ -305,7 +327,6 @@ def draw_column(layout):
     for row in range(1, ROWS, 2):
         for x in (STRIP_LEFT, STRIP_RIGHT):
             d.square(CONT, x, row_base(row), 0.16)
-    top.flatten(True)
 
     # storage node labels, named as the schematic's xcell{r}/q
     for row in range(ROWS):
@@ -315,6 +336,8 @@ def draw_column(layout):
 
     # port labels
     height = row_base(ROWS - 1) + CELL_HEIGHT
+    d.box(PR_BOUNDARY, 0, 0, CELL_WIDTH, height)
+
     ports = []
     for row in range(ROWS):
         ports.append(("wl%d" % row, METAL3, CELL_WIDTH / 2, to_column(row, 0, WORDLINE_Y)[1], CELL_WIDTH, 0.20))
@@ -392,9 +415,9 @@ def main():
     layout.dbu = 0.001
     column = draw_column(layout)
     layout.cleanup()
-    others = [cell.name for cell in layout.each_cell() if cell.cell_index() != column.cell_index()]
+    others = [cell.name for cell in layout.each_cell() if cell.name not in ("column", "khurep_cell")]
     if others:
-        fail("draw_column: cells %s remain beside the column after flattening" % others)
+        fail("draw_column: cells %s remain beside the column and its cell" % others)
     path = os.path.join(out, "column.gds")
     layout.write(path)
     print("draw_column: %s" % path)
