@@ -68,12 +68,13 @@ screen: deps draw
 	signoff sim $(CONFIG) bitline --corner $(CORNER) --at tm=$(TM) $(AT)
 
 # TM SCREEN REACH
-# Outside CI: the weakest read current that still fails at TM=11, at the five corners.
+# Outside CI: the weakest read current that still fails at TM=11, at the five corners. Its trials
+# alter the read cell's pass gate by its schematic name, which the extracted column renumbers.
 screen_reach: deps draw
 	$(call need,signoff)
 	$(call need,ngspice)
 	$(PYTHON) scripts/gen_screen_reach.py benches/bitline.sp benches/screen_reach.sp
-	signoff sim -j 3 --out $(BUILD)/screen_reach $(CONFIG) screen_reach --corner typ,slow,fast,sf,fs
+	signoff sim -j 3 --schematic --out $(BUILD)/screen_reach $(CONFIG) screen_reach --corner typ,slow,fast,sf,fs
 	@echo "run folder: $(BUILD)/screen_reach/spec/screen_reach"
 
 # ONE BENCH AT ONE CORNER, for the runs outside CI that the README records

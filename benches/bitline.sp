@@ -1,4 +1,5 @@
 Khurep bitline differential at sense enable
+.include circuits/column.spice
 .include circuits/column_group.spice
 .include circuits/replica_path.spice
 
@@ -7,32 +8,9 @@ Khurep bitline differential at sense enable
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* COLUMN
-* Sixteen cells on one pair, row 0 on the accessed wordline and the rest idle. The wire is
-* the array's 8 fF a line.
-.subckt column bl blb wl vdd vss
-Xcell0 bl blb wl vdd vss bitcell
-Xcell1 bl blb vss vdd vss bitcell
-Xcell2 bl blb vss vdd vss bitcell
-Xcell3 bl blb vss vdd vss bitcell
-Xcell4 bl blb vss vdd vss bitcell
-Xcell5 bl blb vss vdd vss bitcell
-Xcell6 bl blb vss vdd vss bitcell
-Xcell7 bl blb vss vdd vss bitcell
-Xcell8 bl blb vss vdd vss bitcell
-Xcell9 bl blb vss vdd vss bitcell
-Xcell10 bl blb vss vdd vss bitcell
-Xcell11 bl blb vss vdd vss bitcell
-Xcell12 bl blb vss vdd vss bitcell
-Xcell13 bl blb vss vdd vss bitcell
-Xcell14 bl blb vss vdd vss bitcell
-Xcell15 bl blb vss vdd vss bitcell
-Cwire_bl bl vss 8f
-Cwire_blb blb vss 8f
-.ends column
-
 * ROW LOAD
-* The other twelve columns of the row, as pass gates holding zero and one.
+* The other twelve columns of the row, as pass gates holding zero and one. Their wordline wire
+* is Cwire_wl below.
 .subckt row_load wl vdd vss
 Xzero0 vdd zero0 wl vss vdd vss bitcell_half
 Xzero1 vdd zero1 wl vss vdd vss bitcell_half
@@ -83,23 +61,22 @@ Xbuf_tm0 tm0 tm0_src vdd vss sg13g2_buf_1
 Xbuf_tm1 tm1 tm1_src vdd vss sg13g2_buf_1
 
 * COLUMN GROUP
-Xgroup bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
-+ rsel_n0 high high high low wsel1 low low
-+ pch_n low wen sae q vdd vss column_group
-Xcolumn0 bl0 blb0 wl vdd vss column
-Xcolumn1 bl1 blb1 wl vdd vss column
-Xcolumn2 bl2 blb2 wl vdd vss column
-Xcolumn3 bl3 blb3 wl vdd vss column
+* Column 0 is read and column 1 written. Rows 1 to 15 are idle.
+Xgroup rd rdb wr wrb pch_n low wen sae q vdd vss column_group
+Xcolumn0 bl0 blb0 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n rsel_n0 low rd rdb wr wrb vdd vss column
+Xcolumn1 bl1 blb1 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n high wsel1 rd rdb wr wrb vdd vss column
+Xcolumn2 bl2 blb2 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n high low rd rdb wr wrb vdd vss column
+Xcolumn3 bl3 blb3 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n high low rd rdb wr wrb vdd vss column
 
 * WORDLINE
 Xwl high wl_en wl vdd vss wl_driver
 Xwl_load wl vdd vss row_load
-Cwire_wl wl vss 13f
+Cwire_wl wl vss 9.75f    ; wire of the twelve columns left out, 13/16 fF each, the estimate until the column is extracted
 
 * REPLICA PATH
 * The replica wordline shares wl_en with the row and is selected by the captured read.
 Xreplica_path read wl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss replica_path
-Cwire_pch_n pch_n vss 15f
+Cwire_pch_n pch_n vss 22.6f    ; the macro's 13 fF outside the array and 0.8 fF in each of the twelve columns left out, the estimate until the column is extracted
 
 * OTHER BITS
 * The sense amplifiers of the three other bits load sae.
@@ -138,7 +115,7 @@ Cwire_q q vss 10f
 
 .control
 set num_threads=1
-save sae xgroup.rd xgroup.rdb q wl rwl
+save sae rd rdb q wl rwl
 
 * RUN
 * The operating point skips the plain Newton attempt, which fails on this deck before gmin
@@ -153,8 +130,8 @@ end
 tran 20p 9n 0 50p
 
 * DIFFERENTIAL AT ENABLE
-meas tran rd_sae find v(xgroup.rd) when v(sae)=$&half rise=1 td=6.5n
-meas tran rdb_sae find v(xgroup.rdb) when v(sae)=$&half rise=1 td=6.5n
+meas tran rd_sae find v(rd) when v(sae)=$&half rise=1 td=6.5n
+meas tran rdb_sae find v(rdb) when v(sae)=$&half rise=1 td=6.5n
 let bl_diff_mv = abs(rd_sae - rdb_sae) * 1000
 print bl_diff_mv
 

@@ -63,27 +63,41 @@ Xwl15 sel15 wl_en wl15 VDD VSS wl_driver
 Xcol a0_q a1_q ren wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 VDD VSS col_decoder
 
 * ARRAY
-Xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS array
+* Column 4b + k of the array is column k of data bit b.
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n VDD VSS
++ bl0 blb0 bit0_rd bit0_rdb bit0_wr bit0_wrb rsel_n0 wsel0
++ bl1 blb1 bit0_rd bit0_rdb bit0_wr bit0_wrb rsel_n1 wsel1
++ bl2 blb2 bit0_rd bit0_rdb bit0_wr bit0_wrb rsel_n2 wsel2
++ bl3 blb3 bit0_rd bit0_rdb bit0_wr bit0_wrb rsel_n3 wsel3
++ bl4 blb4 bit1_rd bit1_rdb bit1_wr bit1_wrb rsel_n0 wsel0
++ bl5 blb5 bit1_rd bit1_rdb bit1_wr bit1_wrb rsel_n1 wsel1
++ bl6 blb6 bit1_rd bit1_rdb bit1_wr bit1_wrb rsel_n2 wsel2
++ bl7 blb7 bit1_rd bit1_rdb bit1_wr bit1_wrb rsel_n3 wsel3
++ bl8 blb8 bit2_rd bit2_rdb bit2_wr bit2_wrb rsel_n0 wsel0
++ bl9 blb9 bit2_rd bit2_rdb bit2_wr bit2_wrb rsel_n1 wsel1
++ bl10 blb10 bit2_rd bit2_rdb bit2_wr bit2_wrb rsel_n2 wsel2
++ bl11 blb11 bit2_rd bit2_rdb bit2_wr bit2_wrb rsel_n3 wsel3
++ bl12 blb12 bit3_rd bit3_rdb bit3_wr bit3_wrb rsel_n0 wsel0
++ bl13 blb13 bit3_rd bit3_rdb bit3_wr bit3_wrb rsel_n1 wsel1
++ bl14 blb14 bit3_rd bit3_rdb bit3_wr bit3_wrb rsel_n2 wsel2
++ bl15 blb15 bit3_rd bit3_rdb bit3_wr bit3_wrb rsel_n3 wsel3
++ array
 
 * DATA BITS
-Xbit0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pch_n d0_q wen sae Q0 VDD VSS column_group
-Xbit1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pch_n d1_q wen sae Q1 VDD VSS column_group
-Xbit2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pch_n d2_q wen sae Q2 VDD VSS column_group
-Xbit3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pch_n d3_q wen sae Q3 VDD VSS column_group
+Xbit0 bit0_rd bit0_rdb bit0_wr bit0_wrb pch_n d0_q wen sae Q0 VDD VSS column_group
+Xbit1 bit1_rd bit1_rdb bit1_wr bit1_wrb pch_n d1_q wen sae Q1 VDD VSS column_group
+Xbit2 bit2_rd bit2_rdb bit2_wr bit2_wrb pch_n d2_q wen sae Q2 VDD VSS column_group
+Xbit3 bit3_rd bit3_rdb bit3_wr bit3_wrb pch_n d3_q wen sae Q3 VDD VSS column_group
 
 * REPLICA PATH
 Xreplica_path rd wl_en pch_n tm0_q tm1_q rwl rbl seg1 seg2 seg3 sae VDD VSS replica_path
 
 * WIRE
 * Metal3 and Metal2 runs at about 0.2 fF/um over a 64 um by 42 um core. The replica
-* path's own wires are in its level.
+* path's own wires are in its level, and the wordlines and the array's share of pch_n are drawn
+* in its columns.
 Cwire_wl_en wl_en VSS 9f
-Cwire_pch_n pch_n VSS 15f
+Cwire_pch_n pch_n VSS 13f    ; from the timing block along the four column groups and to the replica column, about 64 um
 Cwire_clk_int clk_int VSS 12f
 Cwire_ren ren VSS 4f
 Cwire_wen wen VSS 4f

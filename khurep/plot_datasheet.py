@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 from khurep import datasheet  # noqa: E402
 
-WAVE_COLUMNS = ("time", "v(wl)", "v(rwl)", "v(rbl)", "v(sae)", "v(xgroup.rd)", "v(xgroup.rdb)", "v(q)")
+WAVE_COLUMNS = ("time", "v(wl)", "v(rwl)", "v(rbl)", "v(sae)", "v(rd)", "v(rdb)", "v(q)")
 WAVE_CORNERS = ("slow", "typ", "fast")
 WAVE_WINDOW = (5.8e-9, 9.0e-9)
 MIN_POINTS = 50
@@ -86,8 +86,8 @@ def plot_waves(waves_dir, run, out):
         for name, label, style in (("v(wl)", "wl", "-"), ("v(rwl)", "rwl", "--"), ("v(rbl)", "rbl", "-"),
                                    ("v(sae)", "sae", "-")):
             top.plot(time, waves[name][keep], linewidth=0.9, linestyle=style, label=label)
-        bottom.plot(time, waves["v(xgroup.rd)"][keep], linewidth=0.9, label="rd")
-        bottom.plot(time, waves["v(xgroup.rdb)"][keep], linewidth=0.9, label="rdb")
+        bottom.plot(time, waves["v(rd)"][keep], linewidth=0.9, label="rd")
+        bottom.plot(time, waves["v(rdb)"][keep], linewidth=0.9, label="rdb")
         bottom.plot(time, waves["v(sae)"][keep], linewidth=0.6, color="0.6", label="sae")
         top.set_title(f"{corner}, bl_diff {bl_diff:.0f} mV", fontsize=9)
         bottom.set_xlabel("time (ns)", fontsize=8)

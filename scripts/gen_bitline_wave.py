@@ -5,12 +5,12 @@ import argparse
 import pathlib
 import sys
 
-SAVE = "save sae xgroup.rd xgroup.rdb q wl rwl\n"
+SAVE = "save sae rd rdb q wl rwl\n"
 TRAN = "tran 20p 9n 0 50p\n"
 STOP = ("* With TM=00 nothing after the enable is measured, so the run stops once sae is past 80% of vdd.\n"
         "if code eq 0\n  stop when v(sae) > $&sae_done\nend\n")
 WAVES = ("set wr_singlescale\nset wr_vecnames\n"
-         "wrdata bitline_wave.txt v(wl) v(rwl) v(rbl) v(sae) v(xgroup.rd) v(xgroup.rdb) v(q)\n")
+         "wrdata bitline_wave.txt v(wl) v(rwl) v(rbl) v(sae) v(rd) v(rdb) v(q)\n")
 TITLE = "Khurep bitline differential at sense enable\n"
 
 

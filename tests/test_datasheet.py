@@ -149,8 +149,8 @@ def test_waves_known():
     waves = plot_datasheet.read_waves(CASES / "datasheet_waves.txt")
     assert len(waves["time"]) == 91
     assert waves["v(sae)"][80] == 1.2 and waves["v(sae)"][79] == 0.0
-    assert waves["v(xgroup.rdb)"][70] == pytest.approx(1.1)
-    assert waves["v(xgroup.rd)"][70] == 1.2
+    assert waves["v(rdb)"][70] == pytest.approx(1.1)
+    assert waves["v(rd)"][70] == 1.2
 
 
 @pytest.mark.parametrize("case, message", [

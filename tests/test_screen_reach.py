@@ -56,4 +56,4 @@ def test_deck_without_its_title_fails():
 
 def test_deck_reading_another_cell_fails():
     with pytest.raises(ValueError, match="cell 0 of column 0"):
-        gen_screen_reach.generate(BITLINE.replace("Xcell0 bl blb wl vdd vss bitcell", "Xcell0 bl blb vss vdd vss bitcell"))
+        gen_screen_reach.generate(BITLINE.replace("Xcolumn0 bl0 blb0 wl vss ", "Xcolumn0 bl0 blb0 vss wl "))
