@@ -1,5 +1,6 @@
 Khurep decode for the model: CLK pin to the wordline of a read
 .include circuits/timing_control.spice
+.include circuits/bitcell.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -61,22 +62,22 @@ Xcol a0_q a1_q ren wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 v
 * LOADS
 * Row 0 carries its 16 cells on precharged bitlines. Every wordline, the replica wordline,
 * the control nets and the flip-flop outputs carry the wire of the macro top and the array.
-Xcell0 vdd vdd wl0 vdd vss bitcell
-Xcell1 vdd vdd wl0 vdd vss bitcell
-Xcell2 vdd vdd wl0 vdd vss bitcell
-Xcell3 vdd vdd wl0 vdd vss bitcell
-Xcell4 vdd vdd wl0 vdd vss bitcell
-Xcell5 vdd vdd wl0 vdd vss bitcell
-Xcell6 vdd vdd wl0 vdd vss bitcell
-Xcell7 vdd vdd wl0 vdd vss bitcell
-Xcell8 vdd vdd wl0 vdd vss bitcell
-Xcell9 vdd vdd wl0 vdd vss bitcell
-Xcell10 vdd vdd wl0 vdd vss bitcell
-Xcell11 vdd vdd wl0 vdd vss bitcell
-Xcell12 vdd vdd wl0 vdd vss bitcell
-Xcell13 vdd vdd wl0 vdd vss bitcell
-Xcell14 vdd vdd wl0 vdd vss bitcell
-Xcell15 vdd vdd wl0 vdd vss bitcell
+Xcell0 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell1 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell2 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell3 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell4 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell5 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell6 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell7 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell8 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell9 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell10 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell11 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell12 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell13 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell14 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell15 vdd vdd wl0 vdd vss vdd vss bitcell
 Cwire_wl0 wl0 vss 13f
 Cwire_wl1 wl1 vss 13f
 Cwire_wl2 wl2 vss 13f

@@ -1,4 +1,5 @@
 Khurep read of one bit for the model: bitline slope, sense amplifier and output stage
+.include circuits/column.spice
 .include circuits/column_group.spice
 .include circuits/replica_path.spice
 
@@ -9,32 +10,9 @@ Khurep read of one bit for the model: bitline slope, sense amplifier and output 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* COLUMN
-* Sixteen cells on one pair with the array's 8 fF of wire a line. Row 0 is on the accessed
-* wordline, and the fifteen idle cells hold the complement, the worst leakage against the read.
-.subckt column bl blb wl vdd vss
-Xcell0 bl blb wl vdd vss bitcell
-Xcell1 bl blb vss vdd vss bitcell
-Xcell2 bl blb vss vdd vss bitcell
-Xcell3 bl blb vss vdd vss bitcell
-Xcell4 bl blb vss vdd vss bitcell
-Xcell5 bl blb vss vdd vss bitcell
-Xcell6 bl blb vss vdd vss bitcell
-Xcell7 bl blb vss vdd vss bitcell
-Xcell8 bl blb vss vdd vss bitcell
-Xcell9 bl blb vss vdd vss bitcell
-Xcell10 bl blb vss vdd vss bitcell
-Xcell11 bl blb vss vdd vss bitcell
-Xcell12 bl blb vss vdd vss bitcell
-Xcell13 bl blb vss vdd vss bitcell
-Xcell14 bl blb vss vdd vss bitcell
-Xcell15 bl blb vss vdd vss bitcell
-Cwire_bl bl vss 8f
-Cwire_blb blb vss 8f
-.ends column
-
 * ROW LOAD
-* The other twelve columns of the row, as pass gates holding zero and one.
+* The other twelve columns of the row, as pass gates holding zero and one. Their wordline wire
+* is Cwire_wl below.
 .subckt row_load wl vdd vss
 Xzero0 vdd zero0 wl vss vdd vss bitcell_half
 Xzero1 vdd zero1 wl vss vdd vss bitcell_half
@@ -75,22 +53,22 @@ Xbuf_pch pch_n pch_src vdd vss sg13g2_buf_4
 Xbuf_wl_en wl_en wl_en_src vdd vss sg13g2_buf_1
 
 * COLUMN GROUP
-Xgroup bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
-+ low high high high low low low low
-+ pch_n low low sae q vdd vss column_group
-Xcolumn0 bl0 blb0 wl vdd vss column
-Xcolumn1 bl1 blb1 wl vdd vss column
-Xcolumn2 bl2 blb2 wl vdd vss column
-Xcolumn3 bl3 blb3 wl vdd vss column
+* Column 0 is read. Rows 1 to 15 are idle, and their cells hold the complement of row 0, the
+* worst leakage against the read.
+Xgroup rd rdb wr wrb pch_n low low sae q vdd vss column_group
+Xcolumn0 bl0 blb0 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n low low rd rdb wr wrb vdd vss column
+Xcolumn1 bl1 blb1 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n high low rd rdb wr wrb vdd vss column
+Xcolumn2 bl2 blb2 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n high low rd rdb wr wrb vdd vss column
+Xcolumn3 bl3 blb3 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n high low rd rdb wr wrb vdd vss column
 
 * WORDLINE
 Xwl high wl_en wl vdd vss wl_driver
 Xwl_load wl vdd vss row_load
-Cwire_wl wl vss 13f
+Cwire_wl wl vss 9.75f    ; wire of the twelve columns left out, 13/16 fF each, the estimate until the column is extracted
 
 * REPLICA PATH AT TM=00
 Xreplica_path high wl_en pch_n low low rwl rbl seg1 seg2 seg3 sae vdd vss replica_path
-Cwire_pch_n pch_n vss 15f
+Cwire_pch_n pch_n vss 22.6f    ; the macro's 13 fF outside the array and 0.8 fF in each of the twelve columns left out, the estimate until the column is extracted
 
 * OTHER BITS
 Xsense1 vdd vss sae outp1 outn1 vdd vss sense_amp
@@ -125,14 +103,14 @@ Cload_q q vss 10f
 
 .control
 set num_threads=1
-save wl sae q xgroup.rd xgroup.rdb xgroup.outp xgroup.outn
+save wl sae q rd rdb xgroup.outp xgroup.outn
 
 * READ OF ONE
 tran 10p 5n
 meas tran wl_one when v(wl)=$&half rise=1
 meas tran sae_one when v(sae)=$&half rise=1
-meas tran rd_one find v(xgroup.rd) when v(sae)=$&half rise=1
-meas tran rdb_one find v(xgroup.rdb) when v(sae)=$&half rise=1
+meas tran rd_one find v(rd) when v(sae)=$&half rise=1
+meas tran rdb_one find v(rdb) when v(sae)=$&half rise=1
 meas tran sense_one trig v(sae) val=$&half rise=1 targ v(xgroup.outn) val=$&half fall=1
 meas tran q_one trig v(sae) val=$&half rise=1 targ v(q) val=$&half rise=1
 let enable_one_ps = (sae_one - wl_one) * 1e12
@@ -147,8 +125,8 @@ reset
 tran 10p 5n
 meas tran wl_zero when v(wl)=$&half rise=1
 meas tran sae_zero when v(sae)=$&half rise=1
-meas tran rd_zero find v(xgroup.rd) when v(sae)=$&half rise=1
-meas tran rdb_zero find v(xgroup.rdb) when v(sae)=$&half rise=1
+meas tran rd_zero find v(rd) when v(sae)=$&half rise=1
+meas tran rdb_zero find v(rdb) when v(sae)=$&half rise=1
 meas tran sense_zero trig v(sae) val=$&half rise=1 targ v(xgroup.outp) val=$&half fall=1
 meas tran q_zero trig v(sae) val=$&half rise=1 targ v(q) val=$&half fall=1
 let enable_zero_ps = (sae_zero - wl_zero) * 1e12

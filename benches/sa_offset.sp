@@ -38,11 +38,11 @@ Cblb blb 0 20f
 * READ MUX AND READ PAIR PRECHARGE
 * Column 0 is selected. The other three columns load rd and rdb with their off devices, their far
 * ends on precharged bitlines. The write pair is held high by the write driver in a read.
-Xmux0 bl blb rd rdb vdd vdd vss vss vdd vss column_mux
-Xmux1 vdd vdd rd rdb vdd vdd vdd vss vdd vss column_mux
-Xmux2 vdd vdd rd rdb vdd vdd vdd vss vdd vss column_mux
-Xmux3 vdd vdd rd rdb vdd vdd vdd vss vdd vss column_mux
-Xpch_rd rd rdb pch_rd_n vdd vss precharge
+Xmux0 bl blb rd rdb vdd vdd vss vss vdd vss vdd vss column_mux
+Xmux1 vdd vdd rd rdb vdd vdd vdd vss vdd vss vdd vss column_mux
+Xmux2 vdd vdd rd rdb vdd vdd vdd vss vdd vss vdd vss column_mux
+Xmux3 vdd vdd rd rdb vdd vdd vdd vss vdd vss vdd vss column_mux
+Xpch_rd rd rdb pch_rd_n vdd vss vdd precharge
 
 * Read pair runs 16 um across the group and 10 um to the amplifier on Metal2.
 Cwire_rd rd 0 5f

@@ -1,4 +1,5 @@
 Khurep bitcell read and hold butterflies and wordline write margin
+.include circuits/bitcell.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -17,7 +18,7 @@ Xright in out_right wl_open vdd vdd vss bitcell_half
 Vbl bl 0 0
 Vblb blb 0 {vdd}
 Vwl_sweep wl 0 PWL(0 0 1u 0 1001u {vdd})
-Xcell bl blb wl vdd vss bitcell
+Xcell bl blb wl vdd vss vdd vss bitcell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 .nodeset v(xcell.q)={vdd} v(xcell.qb)=0
 .csparam supply={vdd}

@@ -54,39 +54,39 @@ Xrwl rd wl_en rwl vdd vss wl_driver
 * Row 0 and the replica wordline each carry a row of 16 cells on precharged bitlines and the
 * row's wire, as in the macro. The other rows carry their wire, and the clock pins of the
 * eight other input flip-flops are about 2.4 fF each.
-Xcell0 vdd vdd wl0 vdd vss bitcell
-Xcell1 vdd vdd wl0 vdd vss bitcell
-Xcell2 vdd vdd wl0 vdd vss bitcell
-Xcell3 vdd vdd wl0 vdd vss bitcell
-Xcell4 vdd vdd wl0 vdd vss bitcell
-Xcell5 vdd vdd wl0 vdd vss bitcell
-Xcell6 vdd vdd wl0 vdd vss bitcell
-Xcell7 vdd vdd wl0 vdd vss bitcell
-Xcell8 vdd vdd wl0 vdd vss bitcell
-Xcell9 vdd vdd wl0 vdd vss bitcell
-Xcell10 vdd vdd wl0 vdd vss bitcell
-Xcell11 vdd vdd wl0 vdd vss bitcell
-Xcell12 vdd vdd wl0 vdd vss bitcell
-Xcell13 vdd vdd wl0 vdd vss bitcell
-Xcell14 vdd vdd wl0 vdd vss bitcell
-Xcell15 vdd vdd wl0 vdd vss bitcell
+Xcell0 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell1 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell2 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell3 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell4 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell5 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell6 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell7 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell8 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell9 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell10 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell11 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell12 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell13 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell14 vdd vdd wl0 vdd vss vdd vss bitcell
+Xcell15 vdd vdd wl0 vdd vss vdd vss bitcell
 Cwire_wl0 wl0 vss 13f
-Xrcell0 vdd vdd rwl vdd vss bitcell
-Xrcell1 vdd vdd rwl vdd vss bitcell
-Xrcell2 vdd vdd rwl vdd vss bitcell
-Xrcell3 vdd vdd rwl vdd vss bitcell
-Xrcell4 vdd vdd rwl vdd vss bitcell
-Xrcell5 vdd vdd rwl vdd vss bitcell
-Xrcell6 vdd vdd rwl vdd vss bitcell
-Xrcell7 vdd vdd rwl vdd vss bitcell
-Xrcell8 vdd vdd rwl vdd vss bitcell
-Xrcell9 vdd vdd rwl vdd vss bitcell
-Xrcell10 vdd vdd rwl vdd vss bitcell
-Xrcell11 vdd vdd rwl vdd vss bitcell
-Xrcell12 vdd vdd rwl vdd vss bitcell
-Xrcell13 vdd vdd rwl vdd vss bitcell
-Xrcell14 vdd vdd rwl vdd vss bitcell
-Xrcell15 vdd vdd rwl vdd vss bitcell
+Xrcell0 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell1 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell2 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell3 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell4 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell5 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell6 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell7 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell8 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell9 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell10 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell11 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell12 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell13 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell14 vdd vdd rwl vdd vss vdd vss bitcell
+Xrcell15 vdd vdd rwl vdd vss vdd vss bitcell
 Crwl rwl vss 13f
 Cwire_wl1 wl1 vss 13f
 Cwire_wl2 wl2 vss 13f

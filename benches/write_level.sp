@@ -1,35 +1,14 @@
 Khurep write level: low bitline and half-selected columns in a write
+.include circuits/column.spice
 .include circuits/column_group.spice
+.include circuits/column_mux.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* COLUMN
-* Sixteen cells on one pair, row 0 on the accessed wordline and the rest idle. The wire is
-* the array's 8 fF a line.
-.subckt column bl blb wl vdd vss
-Xcell0 bl blb wl vdd vss bitcell
-Xcell1 bl blb vss vdd vss bitcell
-Xcell2 bl blb vss vdd vss bitcell
-Xcell3 bl blb vss vdd vss bitcell
-Xcell4 bl blb vss vdd vss bitcell
-Xcell5 bl blb vss vdd vss bitcell
-Xcell6 bl blb vss vdd vss bitcell
-Xcell7 bl blb vss vdd vss bitcell
-Xcell8 bl blb vss vdd vss bitcell
-Xcell9 bl blb vss vdd vss bitcell
-Xcell10 bl blb vss vdd vss bitcell
-Xcell11 bl blb vss vdd vss bitcell
-Xcell12 bl blb vss vdd vss bitcell
-Xcell13 bl blb vss vdd vss bitcell
-Xcell14 bl blb vss vdd vss bitcell
-Xcell15 bl blb vss vdd vss bitcell
-Cwire_bl bl vss 8f
-Cwire_blb blb vss 8f
-.ends column
-
 * ROW LOAD
-* The other twelve columns of the row, as pass gates holding zero and one.
+* The other twelve columns of the row, as pass gates holding zero and one. Their wordline wire
+* is Cwire_wl below.
 .subckt row_load wl vdd vss
 Xzero0 vdd zero0 wl vss vdd vss bitcell_half
 Xzero1 vdd zero1 wl vss vdd vss bitcell_half
@@ -61,9 +40,9 @@ Xone11 vss one11 wl vdd vdd vss bitcell_half
 * Each write select drives the write-mux pair of every group. The three groups not in the
 * bench are their gates, with the channel ends on ground.
 .subckt select_load wsel vdd vss
-Xmux1 vss vss vss vss vss vss vdd wsel vdd vss column_mux
-Xmux2 vss vss vss vss vss vss vdd wsel vdd vss column_mux
-Xmux3 vss vss vss vss vss vss vdd wsel vdd vss column_mux
+Xmux1 vss vss vss vss vss vss vdd wsel vdd vss vdd vss column_mux
+Xmux2 vss vss vss vss vss vss vdd wsel vdd vss vdd vss column_mux
+Xmux3 vss vss vss vss vss vss vdd wsel vdd vss vdd vss column_mux
 .ends select_load
 
 * STIMULUS
@@ -84,23 +63,21 @@ Xtiming clk high high low clk_int wl_en ren wen rd pch_n vdd vss timing_control
 Xcol low low ren wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 vdd vss col_decoder
 
 * COLUMN GROUP
-Xgroup bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
-+ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3
-+ pch_n d wen low q vdd vss column_group
-Xcolumn0 bl0 blb0 wl vdd vss column
-Xcolumn1 bl1 blb1 wl vdd vss column
-Xcolumn2 bl2 blb2 wl vdd vss column
-Xcolumn3 bl3 blb3 wl vdd vss column
+Xgroup rd rdb wr wrb pch_n d wen low q vdd vss column_group
+Xcolumn0 bl0 blb0 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n rsel_n0 wsel0 rd rdb wr wrb vdd vss column
+Xcolumn1 bl1 blb1 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n rsel_n1 wsel1 rd rdb wr wrb vdd vss column
+Xcolumn2 bl2 blb2 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n rsel_n2 wsel2 rd rdb wr wrb vdd vss column
+Xcolumn3 bl3 blb3 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pch_n rsel_n3 wsel3 rd rdb wr wrb vdd vss column
 
 * WORDLINE
 Xwl high wl_en wl vdd vss wl_driver
 Xwl_load wl vdd vss row_load
-Cwire_wl wl vss 13f
+Cwire_wl wl vss 9.75f    ; wire of the twelve columns left out, 13/16 fF each, the estimate until the column is extracted
 
 * LOADS OF THE SHARED CONTROLS
 * wl_en drives 16 more wordline drivers (15 rows and the replica's), wen three more write
 * drivers, pch_n the precharge of the three other groups, and each write select three more
-* mux pairs. The wire is the macro's.
+* mux pairs. The wire is the macro's, less what the four columns carry.
 Xwl_idle1 low wl_en wl_idle1 vdd vss wl_driver
 Xwl_idle2 low wl_en wl_idle2 vdd vss wl_driver
 Xwl_idle3 low wl_en wl_idle3 vdd vss wl_driver
@@ -126,27 +103,27 @@ Cwire_wr2 wr2 vss 5f
 Cwire_wrb2 wrb2 vss 5f
 Cwire_wr3 wr3 vss 5f
 Cwire_wrb3 wrb3 vss 5f
-Xpch_load1 vdd vdd pch_n vdd vss precharge
-Xpch_load2 vdd vdd pch_n vdd vss precharge
-Xpch_load3 vdd vdd pch_n vdd vss precharge
-Xpch_load4 vdd vdd pch_n vdd vss precharge
-Xpch_load5 vdd vdd pch_n vdd vss precharge
-Xpch_load6 vdd vdd pch_n vdd vss precharge
-Xpch_load7 vdd vdd pch_n vdd vss precharge
-Xpch_load8 vdd vdd pch_n vdd vss precharge
-Xpch_load9 vdd vdd pch_n vdd vss precharge
-Xpch_load10 vdd vdd pch_n vdd vss precharge
-Xpch_load11 vdd vdd pch_n vdd vss precharge
-Xpch_load12 vdd vdd pch_n vdd vss precharge
-Xpch_load13 vdd vdd pch_n vdd vss precharge
-Xpch_load14 vdd vdd pch_n vdd vss precharge
-Xpch_load15 vdd vdd pch_n vdd vss precharge
+Xpch_load1 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load2 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load3 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load4 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load5 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load6 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load7 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load8 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load9 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load10 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load11 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load12 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load13 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load14 vdd vdd pch_n vdd vss vdd precharge
+Xpch_load15 vdd vdd pch_n vdd vss vdd precharge
 Xsel_load0 wsel0 vdd vss select_load
 Xsel_load1 wsel1 vdd vss select_load
 Xsel_load2 wsel2 vdd vss select_load
 Xsel_load3 wsel3 vdd vss select_load
 Cwire_wl_en wl_en vss 9f
-Cwire_pch_n pch_n vss 15f
+Cwire_pch_n pch_n vss 22.6f    ; the macro's 13 fF outside the array and 0.8 fF in each of the twelve columns left out, the estimate until the column is extracted
 Cwire_clk_int clk_int vss 12f
 Cwire_ren ren vss 4f
 Cwire_wen wen vss 4f
@@ -168,11 +145,11 @@ Cwire_wsel3 wsel3 vss 13f
 * A weak cell flips late, on the settled line, so this is the level that eats its margin.
 * The ramp is a bench source on the wordline, as in the snm bench.
 Vramp wl_slow 0 pwl(0 0 20n 0 220n {vdd})
-Xcolumn_slow bl_slow blb_slow wl_slow vdd vss column
-Xmux_slow bl_slow blb_slow vdd vdd wr_slow wrb_slow high high vdd vss column_mux
-Xmux_slow1 vdd vdd vdd vdd wr_slow wrb_slow high low vdd vss column_mux
-Xmux_slow2 vdd vdd vdd vdd wr_slow wrb_slow high low vdd vss column_mux
-Xmux_slow3 vdd vdd vdd vdd wr_slow wrb_slow high low vdd vss column_mux
+* Its precharge is held off, and its read pass too, with the read pair on vdd.
+Xcolumn_slow bl_slow blb_slow wl_slow vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss high high high vdd vdd wr_slow wrb_slow vdd vss column
+Xmux_slow1 vdd vdd vdd vdd wr_slow wrb_slow high low vdd vss vdd vss column_mux
+Xmux_slow2 vdd vdd vdd vdd wr_slow wrb_slow high low vdd vss vdd vss column_mux
+Xmux_slow3 vdd vdd vdd vdd wr_slow wrb_slow high low vdd vss vdd vss column_mux
 Xwrite_slow low high wr_slow wrb_slow vdd vss write_driver
 Cwire_wr_slow wr_slow vss 5f
 Cwire_wrb_slow wrb_slow vss 5f

@@ -27,9 +27,30 @@ class BenchError(Exception):
     pass
 
 
+def flat_nodes(text, netlist_text):
+    """The deck with inst.xcell.q written inst.xcell_q wherever the given cell of inst is extracted flat."""
+    bodies = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends\b", netlist_text):
+        bodies[match.group(1).lower()] = set(re.findall(r"[\w\[\]]+", match.group(2).lower()))
+    instances = {}
+    for match in re.finditer(r"(?im)^(x\S*)\s.*\s(\S+)\s*$", text):
+        if match.group(2).lower() in bodies:
+            instances[match.group(1).lower()] = bodies[match.group(2).lower()]
+
+    def rewrite(match):
+        nets = instances.get(match.group(1).lower())
+        flat = match.group(2).replace(".", "_")
+        if nets is None or flat.lower() not in nets:
+            return match.group(0)
+        return f"{match.group(1)}.{flat}"
+
+    return re.sub(r"(?<![\w.@])(x\w*)\.((?:x[\w\[\]]*\.)+[\w\[\]]+)", rewrite, text, flags=re.I)
+
+
 def assemble(deck, header, netlist, cells):
-    """The deck with the corner's header and the cells that signoff gives, in place of our own copies."""
-    lines = deck.read_text().splitlines()
+    """The deck with the corner's header and the cells that signoff gives, in place of our own copies.
+    A node inside an extracted cell takes its flat name, as signoff gives it in its own runs."""
+    lines = flat_nodes(deck.read_text(), netlist.read_text() if netlist.is_file() else "").splitlines()
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
         match = INCLUDE.match(line)

@@ -16,6 +16,8 @@ COLUMNS = (
       for name in (f"v(bl{column})", f"v(blb{column})", CELL.format(column, "q"), CELL.format(column, "qb"))),
     "v(wl_slow)", "v(bl_slow)", "v(blb_slow)", CELL.format("_slow", "q"), CELL.format("_slow", "qb"),
 )
+# On the extracted column, signoff names a cell's node xcolumn0.xcell0_q.
+EXTRACTED = {name.replace(".xcell0.", ".xcell0_"): name for name in COLUMNS}
 WRITES = (0, 1)                         # values written into column 0, in order
 HELD = {1: 0, 2: 1, 3: 0}               # half-selected column and the value its row-0 cell holds
 SLOW_VALUE = 0                          # value written by the slow write
@@ -28,6 +30,12 @@ class WriteLevelError(Exception):
 
 def read_waveforms(path):
     try:
+        header = ()
+        if Path(path).is_file():
+            with open(path) as handle:
+                header = tuple(handle.readline().split())
+        if header == tuple(EXTRACTED):
+            return {EXTRACTED.get(name, name): wave for name, wave in read_table(path, header).items()}
         return read_table(path, COLUMNS)
     except SnmError as error:
         raise WriteLevelError(str(error)) from None

@@ -86,14 +86,22 @@ def signals(cycles):
     return table
 
 
+def cell_node(row, column, node):
+    """A storage node of the array's cell, by the name that it has in the extracted column."""
+    # The drawn column is simulated flat, where cell r's node q is xcell{r}_q. signoff renames a
+    # drawn cell's inner nodes so only on a path that starts at an instance in the deck, and the
+    # columns sit under xdut.xarray, so the decks write the flat name themselves.
+    return f"xdut.xarray.xcol{column}.xcell{row}_{node}"
+
+
 def initial_cells(words=None):
     lines = []
     for address, value in enumerate(words or pattern.initial_words()):
         row, column = address >> 2, address & 3
         for bit in range(4):
-            cell = f"xdut.xarray.xcell_{row}_{4 * bit + column}"
             high = value >> bit & 1
-            lines.append(f".ic v({cell}.q)={level(high)} v({cell}.qb)={level(not high)}")
+            lines.append(f".ic v({cell_node(row, 4 * bit + column, 'q')})={level(high)} "
+                         f"v({cell_node(row, 4 * bit + column, 'qb')})={level(not high)}")
     return lines
 
 

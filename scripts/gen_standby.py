@@ -29,7 +29,7 @@ def storage_nodes():
     nodes = []
     for row in range(16):
         for column in range(16):
-            nodes += [f"xdut.xarray.xcell_{row}_{column}.q", f"xdut.xarray.xcell_{row}_{column}.qb"]
+            nodes += [gen_macro.cell_node(row, column, "q"), gen_macro.cell_node(row, column, "qb")]
     for flop in ["ce", "we"] + [f"a{bit}" for bit in range(6)] + [f"d{bit}" for bit in range(4)] + ["tm0", "tm1"]:
         nodes += [f"xdut.xff_{flop}.{node}" for node in ("m1", "m2", "s1", "s2")]
     for bit in range(4):
@@ -115,12 +115,12 @@ def deck():
 
 # LEAKAGE BUDGET
 # Each block of the macro gets its own supply and ground, tied to the rails through 0 V sources.
-# The array's ground also takes the current that its pass gates draw from the precharged
-# bitlines, which the precharge block's supply delivers.
+# The array holds each column's precharge and pass pairs with its cells, so its supply carries
+# the bitline leakage too. The column groups keep only the read pair's precharge.
 TOP_BLOCKS = {"mux2": "input_mux", "dff": "flip_flops", "timing_control": "timing",
               "row_decoder": "row_decoder", "col_decoder": "col_decoder",
               "wl_driver": "wordline_drivers", "array": "array"}
-GROUP_BLOCKS = {"precharge": "precharge", "column_mux": "column_mux", "sense_amp": "sense_amps",
+GROUP_BLOCKS = {"precharge": "read_precharge", "sense_amp": "sense_amps",
                 "output_latch": "output_latches", "write_driver": "write_drivers"}
 REPLICA_BLOCKS = {"wl_driver": "replica_wordline", "bitcell_half": "replica_row_load",
                   "replica_column": "replica_column", "sae_driver": "sae_driver"}

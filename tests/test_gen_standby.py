@@ -41,7 +41,7 @@ def test_missing_subcircuit_fails():
 
 def test_macro_budget_leaves_no_instance_on_the_shared_rails():
     lines, blocks = gen_standby.budget_netlist()
-    assert len(blocks) == 16
+    assert len(blocks) == 15
     for line in lines:
         words = line.lower().split()
         if words and words[0].startswith("x"):

@@ -75,6 +75,26 @@ def test_assemble_takes_the_given_cells(tmp_path):
     assert lines[3] == f'.include "{model_bench.ROOT / "circuits" / "column_group.spice"}"'
 
 
+def test_assemble_names_nodes_of_an_extracted_cell_flat(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title\nXcolumn0 bl blb wl column\nXgroup rd rdb column_group\n"
+                    ".ic v(xcolumn0.xcell0.q)=1 v(xcolumn0.xcell1.q)=0 v(xgroup.xlatch.state)=0\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt column bl blb wl\nX0 xcell0_q wl bl vss sg13_lv_nmos w=0.15u l=0.13u\n.ends column\n"
+                     ".subckt column_group rd rdb\nXlatch a b c output_latch\n.ends column_group\n")
+    text = model_bench.assemble(deck, tmp_path / "header.spice", cells, {"column", "column_group"})
+    assert ".ic v(xcolumn0.xcell0_q)=1 v(xcolumn0.xcell1.q)=0 v(xgroup.xlatch.state)=0" in text.splitlines()
+
+
+def test_assemble_keeps_schematic_nodes(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title\nXcolumn0 bl blb wl column\n.ic v(xcolumn0.xcell0.q)=1\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt column bl blb wl\nXcell0 bl blb wl vdd vss vdd vss bitcell\n.ends column\n")
+    text = model_bench.assemble(deck, tmp_path / "header.spice", cells, {"column"})
+    assert ".ic v(xcolumn0.xcell0.q)=1" in text.splitlines()
+
+
 def test_failed_spice_run_fails(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")

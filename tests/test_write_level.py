@@ -112,6 +112,21 @@ def test_read_back_from_file(tmp_path):
     assert write_level.judge(table)["low_bl_mv"] == pytest.approx(SLOW_PEAK * 1e3, abs=0.05)
 
 
+def test_extracted_names_read_back(tmp_path):
+    table = waveforms()
+    extracted = {name.replace(".xcell0.", ".xcell0_"): wave for name, wave in table.items()}
+    path = write(tmp_path / "write_level.txt", extracted, columns=tuple(extracted))
+    assert write_level.judge(write_level.read_waveforms(path))["low_bl_mv"] == pytest.approx(SLOW_PEAK * 1e3, abs=0.05)
+
+
+def test_extracted_names_mixed_with_schematic_fail(tmp_path):
+    table = waveforms()
+    columns = tuple(name.replace("xcolumn0.xcell0.", "xcolumn0.xcell0_") for name in COLUMNS)
+    mixed = {new: table[old] for new, old in zip(columns, COLUMNS)}
+    with pytest.raises(WriteLevelError, match="columns"):
+        write_level.read_waveforms(write(tmp_path / "write_level.txt", mixed, columns=columns))
+
+
 # WORST OF SEVERAL
 @pytest.mark.parametrize("levels", [(0.2, 0.1), (0.1, 0.2)])
 def test_flip_level_worst_in_both_orders(levels):
