@@ -1,9 +1,11 @@
 import argparse
+import os
 import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TAP_MODELS = ("ptap1", "ntap1")
+INCLUDE = re.compile(r"^\.include\b\s*(.*)$", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -63,13 +65,44 @@ def convert_card(line, where):
                                           width * length, 2 * (width + length))
 
 
+def include_target(line, where):
+    match = INCLUDE.match(line.strip())
+    if not match:
+        return None
+    name = match.group(1).strip()
+    if len(name) > 1 and name[0] == name[-1] and name[0] in "\"'":
+        name = name[1:-1]
+    if not name or len(name.split()) != 1:
+        raise NetlistError("%s: cannot read the file of %r" % (where, line.strip()))
+    return name
+
+
+def expand(path, out, read, open_files):
+    """The cards of path with each .include read in its place, relative to the including file."""
+    path = os.path.realpath(path)
+    if path in open_files:
+        raise NetlistError("%s includes itself through %s" % (path, " -> ".join(open_files[open_files.index(path):])))
+    if path in read:
+        return
+    read.add(path)
+    with open(path) as handle:
+        text = handle.read()
+    for number, line in logical_lines(text, path):
+        where = "%s:%d" % (path, number)
+        name = include_target(line, where)
+        if name is None:
+            out.append(convert_card(line, where))
+            continue
+        target = os.path.join(os.path.dirname(path), name)
+        if not os.path.isfile(target):
+            raise NetlistError("%s: included file %s is missing" % (where, target))
+        expand(target, out, read, open_files + [path])
+
+
 def convert(paths):
-    out = []
+    out, read = [], set()
     for path in paths:
-        with open(path) as handle:
-            text = handle.read()
-        for number, line in logical_lines(text, path):
-            out.append(convert_card(line, "%s:%d" % (path, number)))
+        expand(path, out, read, [])
     return "\n".join(out) + "\n"
 
 
