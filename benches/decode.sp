@@ -2,6 +2,7 @@ Khurep row decode: every row selected alone, with write timing
 * ROW LOAD
 * A row of 16 cells seen from its wordline: every cell has one pass gate on the side
 * that stores 0 and one on the side that stores 1, both bitlines precharged.
+* A wordline's wire is 21.5 fF, sixteen columns at the 1.345 fF of the extracted column.
 .subckt row_gates wl vdd vss
 Xzero0 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
 Xzero1 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
@@ -35,7 +36,7 @@ Xone12 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0
 Xone13 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
 Xone14 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
 Xone15 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Cwire_wl wl vss 13f
+Cwire_wl wl vss 21.5f
 .ends row_gates
 
 Vdd vdd 0 {vdd}
