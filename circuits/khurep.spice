@@ -95,7 +95,7 @@ Xreplica_path rd wl_en pch_n tm0_q tm1_q rwl rbl seg1 seg2 seg3 sae VDD VSS repl
 * WIRE
 * Metal3 and Metal2 runs at about 0.2 fF/um over a 64 um by 42 um core. The replica
 * path's own wires are in its level, and the wordlines and the array's share of pch_n are drawn
-* in its columns.
+* in its columns. The select lines run outside the columns, across the four groups.
 Cwire_wl_en wl_en VSS 9f
 Cwire_pch_n pch_n VSS 13f    ; from the timing block along the four column groups and to the replica column, about 64 um
 Cwire_clk_int clk_int VSS 12f
