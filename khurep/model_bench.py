@@ -47,22 +47,36 @@ def flat_nodes(text, netlist_text):
     return re.sub(r"(?<![\w.@])(x\w*)\.((?:x[\w\[\]]*\.)+[\w\[\]]+)", rewrite, text, flags=re.I)
 
 
+def included_lines(path, cells, seen):
+    """The lines of a project file with its includes read in, each file once, and the given cells left out."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        name = pathlib.Path(match.group(1))
+        target = name if name.is_absolute() else path.parent / name
+        if not target.exists():
+            target = ROOT / name
+        if not target.is_file():
+            raise BenchError(f"{path}: the included file {name} is missing")
+        target = target.resolve()
+        # A parent that includes a cell signoff gives would define it a second time, and
+        # ngspice warns of it. A file that two parents include is read once for the same reason.
+        if target.parent.name == "circuits" and target.stem in cells or target in seen:
+            continue
+        seen.add(target)
+        lines += included_lines(target, cells, seen)
+    return lines
+
+
 def assemble(deck, header, netlist, cells):
     """The deck with the corner's header and the cells that signoff gives, in place of our own copies.
     A node inside an extracted cell takes its flat name, as signoff gives it in its own runs."""
-    lines = flat_nodes(deck.read_text(), netlist.read_text() if netlist.is_file() else "").splitlines()
-    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            path = pathlib.Path(match.group(1))
-            if path.parent.name == "circuits" and path.stem in cells:
-                continue
-            target = path if path.is_absolute() else deck.parent / path
-            if not target.exists():
-                target = ROOT / path
-            line = f'.include "{target.resolve()}"'
-        out.append(line)
+    lines = included_lines(deck, cells, set())
+    lines = flat_nodes("\n".join(lines), netlist.read_text() if netlist.is_file() else "").splitlines()
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"'] + lines[1:]
     return "\n".join(out) + "\n"
 
 

@@ -71,8 +71,35 @@ def test_assemble_takes_the_given_cells(tmp_path):
     lines = text.splitlines()
     assert lines[0] == "Title"
     assert lines[1:3] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"']
-    assert "sense_amp.spice" not in text
-    assert lines[3] == f'.include "{model_bench.ROOT / "circuits" / "column_group.spice"}"'
+    assert ".subckt sense_amp" not in text
+    assert ".include" not in "\n".join(lines[3:])
+    assert sum(line.startswith(".subckt column_group ") for line in lines) == 1
+    assert sum(line.startswith(".subckt precharge ") for line in lines) == 1
+    assert lines[-1] == "R1 a 0 1"
+
+
+def test_assemble_reads_a_file_that_two_parents_include_once(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title\n.include circuits/column.spice\n.include circuits/column_group.spice\n")
+    text = model_bench.assemble(deck, tmp_path / "header.spice", tmp_path / "cells.spice", {"sense_amp"})
+    lines = text.splitlines()
+    assert sum(line.startswith(".subckt precharge ") for line in lines) == 1
+    assert sum(line.startswith(".subckt column ") for line in lines) == 1
+
+
+def test_assemble_leaves_out_a_given_cell_that_a_parent_includes(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title\n.include circuits/array.spice\n")
+    text = model_bench.assemble(deck, tmp_path / "header.spice", tmp_path / "cells.spice", {"column"})
+    assert ".subckt array " in text
+    assert ".subckt column " not in text and ".subckt bitcell " not in text
+
+
+def test_assemble_fails_on_a_missing_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title\n.include circuits/absent.spice\n")
+    with pytest.raises(model_bench.BenchError, match="missing"):
+        model_bench.assemble(deck, tmp_path / "header.spice", tmp_path / "cells.spice", set())
 
 
 def test_assemble_names_nodes_of_an_extracted_cell_flat(tmp_path):
