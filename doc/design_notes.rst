@@ -1476,3 +1476,85 @@ every corner (479.7, 811.9, 323.2, 674.9 and 559.3 ps against 475.2,
 row reads 319.0 ps at slow against its 350 ps (``signoff sim
 signoff/core.toml core_sae_delay``, run folder ``build/h/csd_75``, on the
 working tree of commit b4a17f5; 319.01 ps in the CI run of 031bfbb).
+
+Column nodes under the array kept their schematic names
+--------------------------------------------------------
+
+Once the array became sixteen instances of the drawn column, the stored
+states of the whole-macro decks would have been set on
+``xdut.xarray.xcol0.xcell0.q``. The extracted column is flat, and its cell
+nodes are ``xcell0_q`` and so on (``build/extracted/column.spice``).
+signoff renames a drawn cell's inner node to its flat name only on a path
+that starts at the cell's instance in the deck, and the columns sit under
+``xdut.xarray``, so each ``.ic`` would have been an IC on a non-existent
+node, which voids the run. We found this in signoff's renaming and the
+extracted netlist before any macro run.
+
+- gen_macro and gen_standby now write the flat names
+  (``xdut.xarray.xcol{c}.xcell{r}_q``). The whole-macro decks therefore run
+  on the extracted column only, not with ``--schematic``.
+- Benches that place the column at their top level (bitline, write_level,
+  core_column, model_read) keep the schematic names, which signoff renames.
+  The write_level post reads either form of its wave names.
+- The model bench renames such nodes as signoff does, wherever the flat net
+  exists in the netlist that signoff gives.
+
+Model bench refused the array's include of the column
+------------------------------------------------------
+
+The first model bench run on the drawn column (typ, run folder
+``build/h/model_ext_typ``) stopped on model_macro.sp with "redefinition
+of .subckt": array.spice includes column.spice, and column.spice and
+column_group.spice both include precharge.spice, so ngspice met column and
+precharge twice. The bench only left out the deck's own includes of given
+cells. It now reads every include in, each file once, and leaves out any
+file of a cell that signoff gives. The next run (``build/h/model_ext_typ2``)
+passed, with the model's access time 0.234% from the transistors' 1.8022 ns.
+
+Bitline differential on the drawn column
+----------------------------------------
+
+The extracted column carries more wire than the estimates it replaces:
+11.0 fF on bl and 10.0 fF on blb against 8 fF, 1.345 fF of wordline a
+column (21.5 fF a row) against 13 fF, and 0.96 fF of pch_n a column. The
+benches that leave out the other twelve columns of a row now carry 16.1 fF
+for their wordline and 24.5 fF for pch_n (13 fF outside the array and the
+twelve columns' share). The bitline bench on four extracted columns gives:
+
+==========  ==============  =============  ==========  ==========
+Corner      CI run 031bfbb  Drawn, TM=00   TM=01       TM=11
+==========  ==============  =============  ==========  ==========
+typ         593.5 mV        533.7 mV       489.0 mV    301.8 mV
+slow        511.8 mV        461.7 mV       426.6 mV    274.0 mV
+==========  ==============  =============  ==========  ==========
+
+read_q is 1 at TM=01 and TM=11 at both corners (signoff sim of the bitline
+bench on the tree of commit f88040e, run folders ``build/h/bitline_ext_typ``,
+``_slow``, ``_tm1_*`` and ``_tm3_*``, 2026-12-25). The schematic
+column, with no wire, gave 603.5 mV at typ. The differential stays well
+above the 90 mV limit, but the replica wordline still carries its 13 fF
+estimate while a drawn row has 21.5 fF, so the enable no longer sees the
+row's wordline edge. The replica's wordline wire should follow the drawn
+figure, and the TM steps and the access time be measured again after it.
+The drawn bitline pair differs by 1.0 fF between bl and blb, which the sense
+amplifier's offset bench now carries too (23 fF and 22 fF).
+
+The column's own row reads the pair 300 ps after the wordline crosses
+vdd/2: 541, 325, 230, 210 and 149 mV at fast, typ, fs, sf and slow on the
+extracted column (signoff sim signoff/core.toml core_column, run folders
+``build/h/core_column_ext_*``), against 327 mV at slow on the schematic
+column. Its limit is 100 mV.
+
+The whole macro at typ on the extracted columns reads with no error, an
+access time of 1.8021 ns and 157.2 uA at 100 MHz (149.5 uA in the CI run of
+031bfbb), in 1164 s of CPU time (19.4 minutes against 19.0 before) and
+19.4 minutes of wall time (run folder ``build/h/macro_ext_typ``).
+
+TM screen reach needs the schematic column
+------------------------------------------
+
+The screen reach deck shifts the threshold of the read cell's pass gate by
+its name, ``@n.xcolumn0.xcell0.xpg_qb``. The extracted column numbers its
+devices X0 to X104, so that name does not exist there. ``make screen_reach``
+now runs with ``--schematic``, so its reach still leaves out the drawn
+bitline's wire. It was not run again here.
