@@ -1526,12 +1526,19 @@ Corner      CI run 031bfbb  Drawn, TM=00   TM=01       TM=11
 ==========  ==============  =============  ==========  ==========
 typ         593.5 mV        533.7 mV       489.0 mV    301.8 mV
 slow        511.8 mV        461.7 mV       426.6 mV    274.0 mV
+fast        687.7 mV        618.3 mV
+sf          521.8 mV        475.0 mV
+fs          513.5 mV        459.8 mV
 ==========  ==============  =============  ==========  ==========
 
-read_q is 1 at TM=01 and TM=11 at both corners (signoff sim of the bitline
+read_q is 1 at TM=01 and TM=11 at typ and slow (signoff sim of the bitline
 bench on the tree of commit f88040e, run folders ``build/h/bitline_ext_typ``,
-``_slow``, ``_tm1_*`` and ``_tm3_*``, 2026-12-25). The schematic
-column, with no wire, gave 603.5 mV at typ. The differential stays well
+``_slow``, ``_tm1_*`` and ``_tm3_*``, 2026-12-25). The fast, sf and fs runs
+(``build/h/bitline_ext_other``) and the mismatch run at slow
+(``build/h/bitline_ext_slow_mm``) came after the merge of the column's later
+layout fixes, which leave its extracted wire as it was. The worst of the 20
+mismatch samples at slow is 425.4 mV, against 486.6 mV in the CI run. The
+schematic column, with no wire, gave 603.5 mV at typ. The differential stays well
 above the 90 mV limit, but the replica wordline still carries its 13 fF
 estimate while a drawn row has 21.5 fF, so the enable no longer sees the
 row's wordline edge. The replica's wordline wire should follow the drawn
