@@ -1556,6 +1556,9 @@ The whole macro at typ on the extracted columns reads with no error, an
 access time of 1.8021 ns and 157.2 uA at 100 MHz (149.5 uA in the CI run of
 031bfbb), in 1164 s of CPU time (19.4 minutes against 19.0 before) and
 19.4 minutes of wall time (run folder ``build/h/macro_ext_typ``).
+The standby bench at fast, 1.32 V and 105 C on the same columns reads
+1.896 uA, with no storage node off its rail and no error in the two reads
+after the window (run folder ``build/h/standby_ext``).
 
 TM screen reach needs the schematic column
 ------------------------------------------
