@@ -1559,6 +1559,9 @@ access time of 1.8021 ns and 157.2 uA at 100 MHz (149.5 uA in the CI run of
 The standby bench at fast, 1.32 V and 105 C on the same columns reads
 1.896 uA, with no storage node off its rail and no error in the two reads
 after the window (run folder ``build/h/standby_ext``).
+The one-row March C- finds no failure at typ and at typ, 0.95 V and -40 C
+(``build/h/march_row_ext_typ``), and the clock-high bench at fs reads no
+error (``build/h/clock_high_ext_fs``).
 
 TM screen reach needs the schematic column
 ------------------------------------------
