@@ -103,16 +103,13 @@ crossings: deps draw
 
 # DRAWN CORE
 # The kit's KLayout LVS reads MOS devices only as M cards and taps only as R cards with their
-# area and perimeter, so kit_lvs_netlist rewrites the schematic's device cards for it.
+# area and perimeter, so kit_lvs_netlist rewrites the schematic's device cards for it, with
+# every file that the schematic includes.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 KIT_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
 CORE_CELLS := sense_amp sae_driver replica_column column
 DRAWN := $(CORE_CELLS) array
-
-# The column's schematic includes the cell, the precharge and the pass pairs. kit_lvs_netlist
-# does not follow .include, so they are given ahead of it and the .include lines are dropped.
-KIT_LVS_INCLUDES_column := circuits/bitcell.spice circuits/precharge.spice circuits/column_mux.spice
 
 # The sign-off runs simulate the extracted cells, so the test target draws them first.
 draw:
@@ -126,9 +123,7 @@ draw:
 kit_lvs: deps draw
 	@mkdir -p $(BUILD)/lvs
 	@status=0; for cell in $(CORE_CELLS); do \
-	  case $$cell in column) includes="$(KIT_LVS_INCLUDES_column)";; *) includes="";; esac; \
-	  $(PYTHON) -m khurep.kit_lvs_netlist $$includes circuits/$$cell.spice --out $(BUILD)/lvs/$$cell.cdl || { status=1; continue; }; \
-	  sed -i '/^\.include/Id' $(BUILD)/lvs/$$cell.cdl; \
+	  $(PYTHON) -m khurep.kit_lvs_netlist circuits/$$cell.spice --out $(BUILD)/lvs/$$cell.cdl || { status=1; continue; }; \
 	  rm -rf $(BUILD)/lvs/$$cell; \
 	  $(PYTHON) $(KIT_LVS) --layout=$(BUILD)/layout/$$cell.gds --netlist=$(BUILD)/lvs/$$cell.cdl \
 	    --topcell=$$cell --run_dir=$(BUILD)/lvs/$$cell --run_mode=deep > $(BUILD)/lvs/$$cell.log 2>&1; \
