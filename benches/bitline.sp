@@ -71,12 +71,12 @@ Xcolumn3 bl3 blb3 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 * WORDLINE
 Xwl high wl_en wl vdd vss wl_driver
 Xwl_load wl vdd vss row_load
-Cwire_wl wl vss 16.1f    ; wire of the twelve columns left out, 1.345 fF each on the extracted column
+Cwire_wl wl vss 16.9f    ; wire of the twelve columns left out, 1.405 fF each on the extracted column
 
 * REPLICA PATH
 * The replica wordline shares wl_en with the row and is selected by the captured read.
 Xreplica_path read wl_en pch_n tm0 tm1 rwl rbl seg1 seg2 seg3 sae vdd vss replica_path
-Cwire_pch_n pch_n vss 24.5f    ; the macro's 13 fF outside the array and 0.96 fF in each of the twelve columns left out, on the extracted column
+Cwire_pch_n pch_n vss 26.7f    ; the macro's 13 fF outside the array and 1.14 fF in each of the twelve columns left out, on the extracted column
 
 * OTHER BITS
 * The sense amplifiers of the three other bits load sae.

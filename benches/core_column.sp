@@ -56,7 +56,7 @@ Xone11 vss one11 wl vdd vdd vss bitcell_half
 Xone12 vss one12 wl vdd vdd vss bitcell_half
 Xone13 vss one13 wl vdd vdd vss bitcell_half
 Xone14 vss one14 wl vdd vdd vss bitcell_half
-Cwire_wl wl vss 20.2f    ; wire of the fifteen columns left out, 1.345 fF each on the extracted column
+Cwire_wl wl vss 21.1f    ; wire of the fifteen columns left out, 1.405 fF each on the extracted column
 
 * READ PAIR
 * As in the column group: its own precharge, the three other columns' pass pairs held off, the

@@ -2,7 +2,7 @@ Khurep row decode: every row selected alone, with write timing
 * ROW LOAD
 * A row of 16 cells seen from its wordline: every cell has one pass gate on the side
 * that stores 0 and one on the side that stores 1, both bitlines precharged.
-* A wordline's wire is 21.5 fF, sixteen columns at the 1.345 fF of the extracted column.
+* A wordline's wire is 22.5 fF, sixteen columns at the 1.405 fF of the extracted column.
 .subckt row_gates wl vdd vss
 Xzero0 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
 Xzero1 vdd wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
@@ -36,7 +36,7 @@ Xone12 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0
 Xone13 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
 Xone14 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
 Xone15 vdd wl vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.026p ad=0.026p ps=0.49u pd=0.49u
-Cwire_wl wl vss 21.5f
+Cwire_wl wl vss 22.5f
 .ends row_gates
 
 Vdd vdd 0 {vdd}
@@ -112,7 +112,7 @@ Xrow13 wl13 vdd vss row_gates
 Xrow14 wl14 vdd vss row_gates
 Xrow15 wl15 vdd vss row_gates
 Xwl_replica vss wl_en rwl vdd vss wl_driver
-Crwl rwl vss 13f
+Crwl rwl vss 22.5f
 Cwire_wl_en wl_en vss 9f
 Cwire_clk_int clk_int vss 12f
 Cclk_flops clk_int vss 24f

@@ -62,7 +62,7 @@ Xcol a0_q a1_q ren wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 v
 * LOADS
 * Row 0 carries its 16 cells on precharged bitlines. Every wordline, the replica wordline,
 * the control nets and the flip-flop outputs carry the wire of the macro top and the array.
-* A wordline's wire is 21.5 fF, sixteen columns at the 1.345 fF of the extracted column.
+* A wordline's wire is 22.5 fF, sixteen columns at the 1.405 fF of the extracted column.
 Xcell0 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell1 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell2 vdd vdd wl0 vdd vss vdd vss bitcell
@@ -79,23 +79,23 @@ Xcell12 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell13 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell14 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell15 vdd vdd wl0 vdd vss vdd vss bitcell
-Cwire_wl0 wl0 vss 21.5f
-Cwire_wl1 wl1 vss 21.5f
-Cwire_wl2 wl2 vss 21.5f
-Cwire_wl3 wl3 vss 21.5f
-Cwire_wl4 wl4 vss 21.5f
-Cwire_wl5 wl5 vss 21.5f
-Cwire_wl6 wl6 vss 21.5f
-Cwire_wl7 wl7 vss 21.5f
-Cwire_wl8 wl8 vss 21.5f
-Cwire_wl9 wl9 vss 21.5f
-Cwire_wl10 wl10 vss 21.5f
-Cwire_wl11 wl11 vss 21.5f
-Cwire_wl12 wl12 vss 21.5f
-Cwire_wl13 wl13 vss 21.5f
-Cwire_wl14 wl14 vss 21.5f
-Cwire_wl15 wl15 vss 21.5f
-Crwl rwl vss 13f
+Cwire_wl0 wl0 vss 22.5f
+Cwire_wl1 wl1 vss 22.5f
+Cwire_wl2 wl2 vss 22.5f
+Cwire_wl3 wl3 vss 22.5f
+Cwire_wl4 wl4 vss 22.5f
+Cwire_wl5 wl5 vss 22.5f
+Cwire_wl6 wl6 vss 22.5f
+Cwire_wl7 wl7 vss 22.5f
+Cwire_wl8 wl8 vss 22.5f
+Cwire_wl9 wl9 vss 22.5f
+Cwire_wl10 wl10 vss 22.5f
+Cwire_wl11 wl11 vss 22.5f
+Cwire_wl12 wl12 vss 22.5f
+Cwire_wl13 wl13 vss 22.5f
+Cwire_wl14 wl14 vss 22.5f
+Cwire_wl15 wl15 vss 22.5f
+Crwl rwl vss 22.5f
 Cwire_wl_en wl_en vss 9f
 Cwire_pch_n pch_n vss 15f
 Cwire_clk_int clk_int vss 12f

@@ -32,10 +32,10 @@ Xset_blb blb pch_n level_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 
 * BITLINES
 * 16 cells, precharge and mux junctions and the extracted column's wire, 11.0 fF on bl and
-* 10.0 fF on blb. The drawn column itself would put its 103 devices into each of the twelve
+* 10.9 fF on blb. The drawn column itself would put its 103 devices into each of the twelve
 * bisection steps, so the bench keeps its capacitors with the drawn figures.
 Cbl bl 0 23f
-Cblb blb 0 22f
+Cblb blb 0 23f
 
 * READ MUX AND READ PAIR PRECHARGE
 * Column 0 is selected. The other three columns load rd and rdb with their off devices, their far

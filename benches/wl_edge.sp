@@ -54,7 +54,7 @@ Xrwl rd wl_en rwl vdd vss wl_driver
 * Row 0 and the replica wordline each carry a row of 16 cells on precharged bitlines and the
 * row's wire, as in the macro. The other rows carry their wire, and the clock pins of the
 * eight other input flip-flops are about 2.4 fF each.
-* A wordline's wire is 21.5 fF, sixteen columns at the 1.345 fF of the extracted column.
+* A wordline's wire is 22.5 fF, sixteen columns at the 1.405 fF of the extracted column.
 Xcell0 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell1 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell2 vdd vdd wl0 vdd vss vdd vss bitcell
@@ -71,7 +71,7 @@ Xcell12 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell13 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell14 vdd vdd wl0 vdd vss vdd vss bitcell
 Xcell15 vdd vdd wl0 vdd vss vdd vss bitcell
-Cwire_wl0 wl0 vss 21.5f
+Cwire_wl0 wl0 vss 22.5f
 Xrcell0 vdd vdd rwl vdd vss vdd vss bitcell
 Xrcell1 vdd vdd rwl vdd vss vdd vss bitcell
 Xrcell2 vdd vdd rwl vdd vss vdd vss bitcell
@@ -88,22 +88,22 @@ Xrcell12 vdd vdd rwl vdd vss vdd vss bitcell
 Xrcell13 vdd vdd rwl vdd vss vdd vss bitcell
 Xrcell14 vdd vdd rwl vdd vss vdd vss bitcell
 Xrcell15 vdd vdd rwl vdd vss vdd vss bitcell
-Crwl rwl vss 13f
-Cwire_wl1 wl1 vss 21.5f
-Cwire_wl2 wl2 vss 21.5f
-Cwire_wl3 wl3 vss 21.5f
-Cwire_wl4 wl4 vss 21.5f
-Cwire_wl5 wl5 vss 21.5f
-Cwire_wl6 wl6 vss 21.5f
-Cwire_wl7 wl7 vss 21.5f
-Cwire_wl8 wl8 vss 21.5f
-Cwire_wl9 wl9 vss 21.5f
-Cwire_wl10 wl10 vss 21.5f
-Cwire_wl11 wl11 vss 21.5f
-Cwire_wl12 wl12 vss 21.5f
-Cwire_wl13 wl13 vss 21.5f
-Cwire_wl14 wl14 vss 21.5f
-Cwire_wl15 wl15 vss 21.5f
+Crwl rwl vss 22.5f
+Cwire_wl1 wl1 vss 22.5f
+Cwire_wl2 wl2 vss 22.5f
+Cwire_wl3 wl3 vss 22.5f
+Cwire_wl4 wl4 vss 22.5f
+Cwire_wl5 wl5 vss 22.5f
+Cwire_wl6 wl6 vss 22.5f
+Cwire_wl7 wl7 vss 22.5f
+Cwire_wl8 wl8 vss 22.5f
+Cwire_wl9 wl9 vss 22.5f
+Cwire_wl10 wl10 vss 22.5f
+Cwire_wl11 wl11 vss 22.5f
+Cwire_wl12 wl12 vss 22.5f
+Cwire_wl13 wl13 vss 22.5f
+Cwire_wl14 wl14 vss 22.5f
+Cwire_wl15 wl15 vss 22.5f
 Cwire_wl_en wl_en vss 9f
 Cwire_pch_n pch_n vss 15f
 Cwire_clk_int clk_int vss 12f

@@ -72,7 +72,7 @@ Xcolumn3 bl3 blb3 wl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 * WORDLINE
 Xwl high wl_en wl vdd vss wl_driver
 Xwl_load wl vdd vss row_load
-Cwire_wl wl vss 16.1f    ; wire of the twelve columns left out, 1.345 fF each on the extracted column
+Cwire_wl wl vss 16.9f    ; wire of the twelve columns left out, 1.405 fF each on the extracted column
 
 * LOADS OF THE SHARED CONTROLS
 * wl_en drives 16 more wordline drivers (15 rows and the replica's), wen three more write
@@ -123,7 +123,7 @@ Xsel_load1 wsel1 vdd vss select_load
 Xsel_load2 wsel2 vdd vss select_load
 Xsel_load3 wsel3 vdd vss select_load
 Cwire_wl_en wl_en vss 9f
-Cwire_pch_n pch_n vss 24.5f    ; the macro's 13 fF outside the array and 0.96 fF in each of the twelve columns left out, on the extracted column
+Cwire_pch_n pch_n vss 26.7f    ; the macro's 13 fF outside the array and 1.14 fF in each of the twelve columns left out, on the extracted column
 Cwire_clk_int clk_int vss 12f
 Cwire_ren ren vss 4f
 Cwire_wen wen vss 4f

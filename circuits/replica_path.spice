@@ -45,6 +45,6 @@ Xsae rbl rd sae vdd vss sae_driver
 * WIRE
 * Routes between cells, Metal2 and Metal3 at about 0.2 fF/um. The wire of rbl and of the
 * segments is drawn inside the replica column and comes with its extracted netlist.
-Cwire_rwl rwl vss 13f    ; between cells, replica wordline across the row to the replica column
+Cwire_rwl rwl vss 22.5f    ; a row's drawn wire, sixteen columns at 1.405 fF, so that its edge follows a row's
 Cwire_sae sae vss 13f    ; between cells, enable line over the four bits
 .ends replica_path
