@@ -91,6 +91,7 @@ bench: deps draw
 # CROSSINGS
 # The shortest bench of each block once at the corners that the ranges allow and that CI
 # leaves out: slow and cold, fast and hot at the low supply, fast and hot at the high supply.
+# The drawn column's own read comes from core.toml.
 # The figures of each run stand in its spec/table.md, and the README records them.
 CROSSING_BENCHES := bitline tm_screen sa_offset snm
 crossings: deps draw
@@ -99,7 +100,11 @@ crossings: deps draw
 	signoff sim -j 3 --out $(BUILD)/crossings/slow_cold $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=-40
 	signoff sim -j 3 --out $(BUILD)/crossings/fast_hot_low $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --at temp=105
 	signoff sim -j 3 --out $(BUILD)/crossings/fast_hot_high $(CONFIG) $(CROSSING_BENCHES) --corner fast --at vdd=1.32 --at temp=105
-	@for run in slow_cold fast_hot_low fast_hot_high; do echo "== $$run"; cat $(BUILD)/crossings/$$run/spec/table.md; done
+	signoff sim --out $(BUILD)/crossings/column_slow_cold signoff/core.toml core_column --corner slow --at temp=-40
+	signoff sim --out $(BUILD)/crossings/column_fast_hot_low signoff/core.toml core_column --corner fast --at vdd=1.08 --at temp=105
+	signoff sim --out $(BUILD)/crossings/column_fast_hot_high signoff/core.toml core_column --corner fast --at vdd=1.32 --at temp=105
+	@for run in slow_cold fast_hot_low fast_hot_high column_slow_cold column_fast_hot_low column_fast_hot_high; do \
+	  echo "== $$run"; cat $(BUILD)/crossings/$$run/spec/table.md; done
 
 # DRAWN CORE
 # The kit's KLayout LVS reads MOS devices only as M cards and taps only as R cards with their

@@ -11,5 +11,5 @@ Xgpb wlb sel vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.136p as=0.272p pd=1.9
 * The pull-up is off in standby in every row, so its width is the driver's leakage. At 0.2 um
 * it leaks about a quarter of a minimum-length device at fast and 105 C.
 Xon wl wlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; ends the row quickly after sae
-Xop wl wlb vdd vdd sg13_lv_pmos w=2.4u l=0.2u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u   ; sized for 32 short pass gates and 13 fF of wire, where the drawn row has 21.5 fF
+Xop wl wlb vdd vdd sg13_lv_pmos w=3.6u l=0.2u ng=2 ad=0.612p as=1.224p pd=4.28u ps=8.56u   ; 32 short pass gates and the drawn row's 22.5 fF, half again the 13 fF estimate it had
 .ends wl_driver

@@ -1742,3 +1742,23 @@ its name, ``@n.xcolumn0.xcell0.xpg_qb``. The extracted column numbers its
 devices X0 to X104, so that name does not exist there. ``make screen_reach``
 now runs with ``--schematic``, so its reach still leaves out the drawn
 bitline's wire. It was not run again here.
+
+Replica wordline and wordline drivers on the drawn row
+------------------------------------------------------
+
+A drawn row carries 22.5 fF of wire (sixteen columns at 1.405 fF, from
+``khurep.column_caps`` on the balanced column), against the 13 fF estimate
+that the replica wordline and the wordline drivers were sized for. The
+replica wordline stands for a row, so it now carries the same 22.5 fF, and
+the enable keeps following a row's edge. With the driver unchanged the
+replica's own row missed: ``signoff sim signoff/core.toml core_replica
+--corner slow`` gave 851.7 ps from the replica wordline to rbl at TM=00
+against its 830 ps (run folder ``build/h/core_replica_rwl``, 2026-12-26),
+since the slower wordline edge turns the cells on later after it crosses
+half the supply. The output pull-up of every wordline driver went from
+2.4 to 3.6 um at 0.2 um, in proportion to the row's load of gates and wire.
+The same run then gives 827.0 ps, with TM steps of 186.1 to 199.2 ps
+(``build/h/core_replica_wl36``). The wider pull-ups leak more in standby:
+the standby bench at fast, 1.32 V and 105 C reads 1.928 uA against 1.896 uA
+before (``build/h/standby_wl36``), inside the 2 uA stretch row. The
+bitline bench at slow reads 463.2 mV (``build/h/bitline_wl36``).
