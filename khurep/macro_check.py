@@ -90,20 +90,40 @@ def check(time, clock, outputs, vdd, cycles):
     return errors, worst
 
 
-PATTERNS = {"macro": pattern.cycles, "clock_high": lambda: pattern.CLOCK_HIGH_CYCLES}
+PATTERNS = {"macro": pattern.cycles, "clock_high": lambda: pattern.CLOCK_HIGH_CYCLES,
+            "random": pattern.random_cycles}
+
+
+def cycles_of(argv):
+    """The pattern named by argv, and for random the seed that follows its name."""
+    name = argv[0] if argv else "macro"
+    if name not in PATTERNS:
+        raise CheckError(f"unknown pattern {name}")
+    if name == "random":
+        if len(argv) != 2:
+            raise CheckError("the random pattern needs its seed, as in: random 15")
+        try:
+            seed = int(argv[1])
+        except ValueError:
+            raise CheckError(f"seed {argv[1]!r} is not an integer") from None
+        return PATTERNS[name](seed)
+    if len(argv) > 1:
+        raise CheckError(f"pattern {name} takes no further argument")
+    return PATTERNS[name]()
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    name = argv[0] if argv else "macro"
-    if name not in PATTERNS:
-        print(f"macro check: unknown pattern {name}", file=sys.stderr)
+    try:
+        cycles = cycles_of(argv)
+    except CheckError as error:
+        print(f"macro check: {error}", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         time, clock, outputs = read_waveforms(folder / "macro.txt")
-        errors, worst = check(time, clock, outputs, vdd, PATTERNS[name]())
+        errors, worst = check(time, clock, outputs, vdd, cycles)
     except (CheckError, KeyError, ValueError) as error:
         print(f"macro check: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """The macro's write and read pattern, shared by the deck generator and its check."""
 
+import random
 from dataclasses import dataclass
 
 PERIOD_NS = 10.0
@@ -60,6 +61,38 @@ def cycles():
         if slot >= READ_LAG:
             address, _ = written[slot - READ_LAG]
             sequence.append(Cycle("read", address, stored[address]))
+    return sequence
+
+
+# Seeded random pattern over all 64 words
+RANDOM_SEED = 15
+WORDS = 64
+MIXED_CYCLES = 16
+
+
+def random_cycles(seed=RANDOM_SEED, mixed=MIXED_CYCLES):
+    """Idle cycles, every word written once in a random order, every word read in another, then mixed accesses.
+
+    Data and orders come from random.Random(seed) alone, so a seed always gives the same pattern.
+    """
+    source = random.Random(seed)
+    sequence = [Cycle("idle", 0, 0)] * IDLE_CYCLES
+    stored = {}
+    for address in source.sample(range(WORDS), WORDS):
+        stored[address] = source.randrange(16)
+        sequence.append(Cycle("write", address, stored[address]))
+    for address in source.sample(range(WORDS), WORDS):
+        sequence.append(Cycle("read", address, stored[address]))
+    for _ in range(mixed):
+        op = source.choice(["write", "write", "read", "read", "idle"])
+        address = source.randrange(WORDS)
+        if op == "write":
+            stored[address] = source.randrange(16)
+            sequence.append(Cycle("write", address, stored[address]))
+        elif op == "read":
+            sequence.append(Cycle("read", address, stored[address]))
+        else:
+            sequence.append(Cycle("idle", 0, 0))
     return sequence
 
 
