@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from khurep import macro_check
+from khurep import macro_check, pattern
 from khurep.pattern import Cycle
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -94,3 +94,52 @@ def test_file_round_trip(tmp_path):
     read_time, read_clock, read_outputs = macro_check.read_waveforms(path)
     assert read_outputs.shape == (4, len(time))
     assert read_clock[-1] == clock[-1]
+
+
+def test_random_pattern_needs_its_seed():
+    assert macro_check.cycles_of(["random", "15"]) == pattern.random_cycles(15)
+    assert macro_check.cycles_of(["random", "16"]) != macro_check.cycles_of(["random", "15"])
+    assert macro_check.cycles_of([]) == pattern.cycles()
+    for argv in (["random"], ["random", "fifteen"], ["random", "15", "16"], ["macro", "15"], ["march"]):
+        with pytest.raises(macro_check.CheckError):
+            macro_check.cycles_of(argv)
+
+
+def test_main_stops_on_a_bad_pattern_name(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert macro_check.main(["random"]) == 2
+    assert macro_check.main(["random", "15"]) == 1        # no macro.txt in the folder
+
+
+def random_reads(cycles, access, wrong=None):
+    """Q edges that give every read of cycles its expected word access seconds after the edge."""
+    edges, levels = {bit: [] for bit in range(4)}, [0, 0, 0, 0]
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        data = cycle.data ^ (1 if index == wrong else 0)
+        for bit in range(4):
+            level = data >> bit & 1
+            if level != levels[bit]:
+                edges[bit].append((edge(index) + access, level))
+                levels[bit] = level
+    return edges
+
+
+def test_random_pattern_known_answer_and_one_wrong_bit():
+    cycles = pattern.random_cycles(15)
+    time, clock, outputs = waveforms(cycles, random_reads(cycles, 1.7e-9))
+    errors, worst = macro_check.check(time, clock, outputs, VDD, cycles)
+    assert errors == 0
+    assert worst == pytest.approx(1.7e-9, abs=0.03e-9)
+
+    last_read = max(index for index, cycle in enumerate(cycles) if cycle.op == "read")
+    time, clock, outputs = waveforms(cycles, random_reads(cycles, 1.7e-9, wrong=last_read))
+    assert macro_check.check(time, clock, outputs, VDD, cycles)[0] == 1
+
+
+def test_random_pattern_checked_against_the_other_seed_fails():
+    cycles = pattern.random_cycles(15)
+    time, clock, outputs = waveforms(cycles, random_reads(cycles, 1.7e-9))
+    assert macro_check.check(time, clock, outputs, VDD, pattern.random_cycles(16))[0] > 10

@@ -36,3 +36,36 @@ def test_first_read_finds_the_read_of_an_address():
     cycle = pattern.cycles()[index]
     assert (cycle.op, cycle.address) == ("read", 46)
     assert pattern.cycles()[index - 1].op == "write"
+
+
+def test_random_pattern_writes_every_word_then_reads_every_word():
+    cycles = pattern.random_cycles(15)
+    assert [cycle.op for cycle in cycles[:pattern.IDLE_CYCLES]] == ["idle"] * pattern.IDLE_CYCLES
+    writes = cycles[pattern.IDLE_CYCLES:pattern.IDLE_CYCLES + pattern.WORDS]
+    reads = cycles[pattern.IDLE_CYCLES + pattern.WORDS:pattern.IDLE_CYCLES + 2 * pattern.WORDS]
+    assert all(cycle.op == "write" for cycle in writes)
+    assert all(cycle.op == "read" for cycle in reads)
+    assert sorted(cycle.address for cycle in writes) == list(range(64))
+    assert sorted(cycle.address for cycle in reads) == list(range(64))
+    assert [cycle.address for cycle in writes] != list(range(64))
+    assert [cycle.address for cycle in reads] != [cycle.address for cycle in writes]
+    assert len(cycles) == pattern.IDLE_CYCLES + 2 * pattern.WORDS + pattern.MIXED_CYCLES
+
+
+def test_random_reads_expect_the_last_word_written():
+    cycles = pattern.random_cycles(15)
+    stored = {}
+    for cycle in cycles:
+        assert 0 <= cycle.address < 64 and 0 <= cycle.data < 16
+        if cycle.op == "write":
+            stored[cycle.address] = cycle.data
+        elif cycle.op == "read":
+            assert cycle.data == stored[cycle.address]
+    mixed = cycles[-pattern.MIXED_CYCLES:]
+    assert {"write", "read"} <= {cycle.op for cycle in mixed}
+    assert len({cycle.data for cycle in cycles if cycle.op == "write"}) > 8
+
+
+def test_random_pattern_follows_its_seed_alone():
+    assert pattern.random_cycles(15) == pattern.random_cycles(15)
+    assert pattern.random_cycles(15) != pattern.random_cycles(16)
