@@ -20,7 +20,7 @@ endef
 
 AT := $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: bench help deps generate typ snm screen screen_reach crossings draw kit_lvs layout extract bist datasheet test signoff clean
+.PHONY: bench help deps generate typ snm screen screen_reach macro_random crossings draw kit_lvs layout extract bist datasheet test signoff clean
 
 help:
 	@echo "make typ | snm CORNER=slow VDD=1.08 | screen TM=1 | screen_reach | bench BENCH=march_row CORNER=slow | crossings | test | draw | layout | extract | bist | datasheet"
@@ -35,6 +35,7 @@ generate:
 	$(PYTHON) scripts/gen_array.py circuits/array.spice
 	$(PYTHON) scripts/gen_macro.py --bench common benches/macro_common.spice
 	$(PYTHON) scripts/gen_macro.py benches/macro.sp
+	$(PYTHON) scripts/gen_macro.py --bench random benches/macro_random.sp
 	$(PYTHON) scripts/gen_macro.py --bench clock_high benches/clock_high.sp
 	$(PYTHON) scripts/gen_macro.py --bench model benches/model_macro.sp
 	$(PYTHON) scripts/gen_standby.py benches/standby.sp
@@ -75,6 +76,15 @@ screen_reach: deps draw
 	$(PYTHON) scripts/gen_screen_reach.py benches/bitline.sp benches/screen_reach.sp
 	signoff sim -j 3 --out $(BUILD)/screen_reach $(CONFIG) screen_reach --corner typ,slow,fast,sf,fs
 	@echo "run folder: $(BUILD)/screen_reach/spec/screen_reach"
+
+# RANDOM PATTERN
+# Outside CI: the whole macro through the seeded random pattern over all 64 words, at the
+# macro bench's options, at the five corners. Each run takes about twice the macro bench's time.
+macro_random: deps draw
+	$(call need,signoff)
+	$(call need,ngspice)
+	signoff sim -j 4 --out $(BUILD)/macro_random $(CONFIG) macro_random --corner typ,slow,fast,sf,fs
+	@echo "run folder: $(BUILD)/macro_random/spec/macro_random"
 
 # ONE BENCH AT ONE CORNER, for the runs outside CI that the README records
 # (march_row and standby at the corners where no row of the specification runs them).
