@@ -1476,3 +1476,85 @@ every corner (479.7, 811.9, 323.2, 674.9 and 559.3 ps against 475.2,
 row reads 319.0 ps at slow against its 350 ps (``signoff sim
 signoff/core.toml core_sae_delay``, run folder ``build/h/csd_75``, on the
 working tree of commit b4a17f5; 319.01 ps in the CI run of 031bfbb).
+
+Whole-macro stop at fast: a random pattern over all 64 words
+------------------------------------------------------------
+
+The review ran a whole-macro pattern longer than the macro bench's, over all
+64 words, with the macro bench's options (trapezoidal at ``reltol=3e-4``,
+``abstol=1e-10 vntol=1e-4 noopiter``, 200 ps cap). At fast it stopped with
+"timestep too small" on ``clk_int`` about 70 cycles in, during a read, and
+the same deck with Gear at ``reltol=1e-4`` finished at about twice the CPU
+time. That deck is not in the project, so we wrote our own pattern.
+
+``pattern.random_cycles(seed)`` writes every word once with random data in a
+random order, reads every word in another random order, and then mixes 16
+random writes, reads and idle cycles, all from ``random.Random(seed)``. With
+the two idle cycles at the start that is 146 cycles, 1465 ns.
+``scripts/gen_macro.py --bench random --seed 15`` types it out as
+``benches/macro_random.sp`` with the macro deck's stimulus, loads, cell
+contents, options and cap, and ``khurep.macro_check random 15`` checks every
+read and every held output against the pattern of that seed. The bench
+``macro_random`` in khurep.toml has no row, so CI does not run it, and
+``make macro_random`` runs it at the five corners.
+
+The seeded pattern, at the macro bench's options, on commit 10060bf (the
+deck has not changed since):
+
+======  ===============================  ======  ==========  ========  ==============
+Corner  Run folder                       Errors  Access      Current   CPU
+======  ===============================  ======  ==========  ========  ==============
+typ     ``build/h/random``               0       1.8058 ns   142.0 uA  36.3 min
+slow    ``build/h/random``               0       2.9181 ns   124.3 uA  34.3 min
+fast    ``build/h/repro_fast``           0       1.2092 ns   161.6 uA  about 35 min
+sf      ``build/h/random``               0       2.2763 ns   126.4 uA  34.3 min
+fs      ``build/h/random``               0       2.3062 ns   128.4 uA  35.3 min
+======  ===============================  ======  ==========  ========  ==============
+
+Every run finished the pattern with no "timestep too small". The runs at
+typ, slow, sf and fs were one ``signoff sim -j 4`` beside other work on the
+machine, and their CPU times were read from the processes every 15 s (so
+up to a quarter minute low). The fast run was alone in its ``signoff sim``;
+its ngspice took 35 minutes of wall time at full CPU, and the same deck
+standalone took 1998 CPU seconds.
+
+We did not reproduce the stop. On the fast header and cells of that run,
+standalone with ``rusage``, seeds 16 and 17 and a pattern that writes all 64
+words in order and reads each four slots later each ran 1000 ns (about 100
+cycles, 34 to 48 reads) with no stop, in 1425 to 1493 CPU seconds.
+
+What the runs at fast show:
+
+- ``noopiter`` does not touch the transient. With and without it the seed 15
+  deck took the same 21909 accepted and 5183 rejected time points and
+  102439 transient iterations; only the operating point differs.
+- The looser Newton tolerances do not cause the trapezoidal ringing. With
+  ngspice's default ``abstol`` and ``vntol`` the step-to-step ringing in the
+  low phase of the clock is the same to within 0.2 mV on every saved node
+  (the keeper nodes of the input flip-flops up to 42 mV, the stack nodes of
+  the wordline enable gate up to 19 mV, ``ce_q`` 10 mV, ``clk_int`` 0.5 mV).
+  The default tolerances cost 7.1% more CPU (2141 against 1998 s, 109789
+  against 102439 iterations).
+- No run came near a stop. Away from the clock and input edges no step fell
+  below 8.7 ps, and the step that carried SAE across half the supply was
+  14 to 34 ps in all 69 reads of seed 15.
+
+Where the recorded stops fall. Every whole-macro and March stop in these
+notes came in a read, 1.6 to 1.8 ns after the CLK rise at typical, 1.2 ns at
+fast and 2.7 ns at slow, which is when the enable fires. ngspice names the
+first node in its list that failed the Newton test, and the named nodes were
+bench and input nodes early in that list, ``clk_int`` and ``done_n``.
+``clk_int`` and ``done_n`` are both gates of the wordline enable's series
+stack (clk_d, clk_int, ce, done_n from the output down). When SAE sets the
+done latch, done_n turns off the bottom device, enn rises, and the three
+stack nodes are pulled from 0 to about 0.75 V through the devices above
+them. In the seed 15 run at fast that lifts ``clk_int`` 17 mV above the
+supply through the 3 um device it drives. We take that moment, the enable
+and the done latch setting in a read, as the place of the stop. We have not
+shown which element fails there, since no run of ours stopped.
+
+No option or circuit was changed. Gear at ``reltol=1e-4`` finished the
+review's deck but doubles the macro bench's CPU, and the default Newton
+tolerances cost 7%, above the 5% the CI budget leaves, with nothing to show
+that they remove the stop. The macro deck keeps its options until a deck
+that stops is found and a change is shown on it.
