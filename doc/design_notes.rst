@@ -1529,21 +1529,26 @@ What the runs at fast show:
   deck took the same 21909 accepted and 5183 rejected time points and
   102439 transient iterations; only the operating point differs.
 - The looser Newton tolerances do not cause the trapezoidal ringing. With
-  ngspice's default ``abstol`` and ``vntol`` the step-to-step ringing in the
-  low phase of the clock is the same to within 0.2 mV on every saved node
-  (the keeper nodes of the input flip-flops up to 42 mV, the stack nodes of
-  the wordline enable gate up to 19 mV, ``ce_q`` 10 mV, ``clk_int`` 0.5 mV).
+  ngspice's default ``abstol`` and ``vntol`` the largest step-to-step swing
+  in the low phase of the clock moved by at most 0.25 mV on each of the 58
+  saved nodes of the clock tree, the timing block and three input
+  flip-flops (with the loose ones, the keeper nodes of the flip-flops up to
+  42 mV, the stack nodes of the wordline enable gate up to 19 mV, ``ce_q``
+  10 mV, ``clk_int`` 1.0 mV).
   The default tolerances cost 7.1% more CPU (2141 against 1998 s, 109789
   against 102439 iterations).
 - No run came near a stop. Away from the clock and input edges no step fell
   below 8.7 ps, and the step that carried SAE across half the supply was
   14 to 34 ps in all 69 reads of seed 15.
 
-Where the recorded stops fall. Every whole-macro and March stop in these
-notes came in a read, 1.6 to 1.8 ns after the CLK rise at typical, 1.2 ns at
-fast and 2.7 ns at slow, which is when the enable fires. ngspice names the
-first node in its list that failed the Newton test, and the named nodes were
-bench and input nodes early in that list, ``clk_int`` and ``done_n``.
+Where the recorded stops fall. Of the eleven whole-macro and March stops
+that these notes give a time for, eight fell 1.6 to 1.8 ns after a CLK rise
+at typical, one 1.23 ns after it at fast and one 2.7 ns after it at slow,
+which is about when the enable fires in a read, and four of them are
+recorded as reads. The eleventh, at the default tolerance, fell 1.0 ns after
+the rise at typical. ngspice names the first node in its list that failed
+the Newton test, and the named nodes were bench and input nodes early in
+that list, ``clk_int`` and ``done_n``.
 ``clk_int`` and ``done_n`` are both gates of the wordline enable's series
 stack (clk_d, clk_int, ce, done_n from the output down). When SAE sets the
 done latch, done_n turns off the bottom device, enn rises, and the three
