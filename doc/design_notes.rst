@@ -1762,3 +1762,90 @@ The same run then gives 827.0 ps, with TM steps of 186.1 to 199.2 ps
 the standby bench at fast, 1.32 V and 105 C reads 1.928 uA against 1.896 uA
 before (``build/h/standby_wl36``), inside the 2 uA stretch row. The
 bitline bench at slow reads 463.2 mV (``build/h/bitline_wl36``).
+
+Whole-macro stop at fast: a random pattern over all 64 words
+------------------------------------------------------------
+
+The review ran a whole-macro pattern longer than the macro bench's, over all
+64 words, with the macro bench's options (trapezoidal at ``reltol=3e-4``,
+``abstol=1e-10 vntol=1e-4 noopiter``, 200 ps cap). At fast it stopped with
+"timestep too small" on ``clk_int`` about 70 cycles in, during a read, and
+the same deck with Gear at ``reltol=1e-4`` finished at about twice the CPU
+time. That deck is not in the project, so we wrote our own pattern.
+
+``pattern.random_cycles(seed)`` writes every word once with random data in a
+random order, reads every word in another random order, and then mixes 16
+random writes, reads and idle cycles, all from ``random.Random(seed)``. With
+the two idle cycles at the start that is 146 cycles, 1465 ns.
+``scripts/gen_macro.py --bench random --seed 15`` types it out as
+``benches/macro_random.sp`` with the macro deck's stimulus, loads, cell
+contents, options and cap, and ``khurep.macro_check random 15`` checks every
+read and every held output against the pattern of that seed. The bench
+``macro_random`` in khurep.toml has no row, so CI does not run it, and
+``make macro_random`` runs it at the five corners.
+
+The seeded pattern, at the macro bench's options, on commit 10060bf (the
+deck has not changed since):
+
+======  ===============================  ======  ==========  ========  ==============
+Corner  Run folder                       Errors  Access      Current   CPU
+======  ===============================  ======  ==========  ========  ==============
+typ     ``build/h/random``               0       1.8058 ns   142.0 uA  36.3 min
+slow    ``build/h/random``               0       2.9181 ns   124.3 uA  34.3 min
+fast    ``build/h/repro_fast``           0       1.2092 ns   161.6 uA  about 35 min
+sf      ``build/h/random``               0       2.2763 ns   126.4 uA  34.3 min
+fs      ``build/h/random``               0       2.3062 ns   128.4 uA  35.3 min
+======  ===============================  ======  ==========  ========  ==============
+
+Every run finished the pattern with no "timestep too small". The runs at
+typ, slow, sf and fs were one ``signoff sim -j 4`` beside other work on the
+machine, and their CPU times were read from the processes every 15 s (so
+up to a quarter minute low). The fast run was alone in its ``signoff sim``;
+its ngspice took 35 minutes of wall time at full CPU, and the same deck
+standalone took 1998 CPU seconds.
+
+We did not reproduce the stop. On the fast header and cells of that run,
+standalone with ``rusage``, seeds 16 and 17 and a pattern that writes all 64
+words in order and reads each four slots later each ran 1000 ns (about 100
+cycles, 34 to 48 reads) with no stop, in 1425 to 1493 CPU seconds.
+
+What the runs at fast show:
+
+- ``noopiter`` does not touch the transient. With and without it the seed 15
+  deck took the same 21909 accepted and 5183 rejected time points and
+  102439 transient iterations; only the operating point differs.
+- The looser Newton tolerances do not cause the trapezoidal ringing. With
+  ngspice's default ``abstol`` and ``vntol`` the largest step-to-step swing
+  in the low phase of the clock moved by at most 0.25 mV on each of the 58
+  saved nodes of the clock tree, the timing block and three input
+  flip-flops (with the loose ones, the keeper nodes of the flip-flops up to
+  42 mV, the stack nodes of the wordline enable gate up to 19 mV, ``ce_q``
+  10 mV, ``clk_int`` 1.0 mV).
+  The default tolerances cost 7.1% more CPU (2141 against 1998 s, 109789
+  against 102439 iterations).
+- No run came near a stop. Away from the clock and input edges no step fell
+  below 8.7 ps, and the step that carried SAE across half the supply was
+  14 to 34 ps in all 69 reads of seed 15.
+
+Where the recorded stops fall. Of the eleven whole-macro and March stops
+that these notes give a time for, eight fell 1.6 to 1.8 ns after a CLK rise
+at typical, one 1.23 ns after it at fast and one 2.7 ns after it at slow,
+which is about when the enable fires in a read, and four of them are
+recorded as reads. The eleventh, at the default tolerance, fell 1.0 ns after
+the rise at typical. ngspice names the first node in its list that failed
+the Newton test, and the named nodes were bench and input nodes early in
+that list, ``clk_int`` and ``done_n``.
+``clk_int`` and ``done_n`` are both gates of the wordline enable's series
+stack (clk_d, clk_int, ce, done_n from the output down). When SAE sets the
+done latch, done_n turns off the bottom device, enn rises, and the three
+stack nodes are pulled from 0 to about 0.75 V through the devices above
+them. In the seed 15 run at fast that lifts ``clk_int`` 17 mV above the
+supply through the 3 um device it drives. We take that moment, the enable
+and the done latch setting in a read, as the place of the stop. We have not
+shown which element fails there, since no run of ours stopped.
+
+No option or circuit was changed. Gear at ``reltol=1e-4`` finished the
+review's deck but doubles the macro bench's CPU, and the default Newton
+tolerances cost 7%, above the 5% the CI budget leaves, with nothing to show
+that they remove the stop. The macro deck keeps its options until a deck
+that stops is found and a change is shown on it.
