@@ -1558,6 +1558,18 @@ supply through the 3 um device it drives. We take that moment, the enable
 and the done latch setting in a read, as the place of the stop. We have not
 shown which element fails there, since no run of ours stopped.
 
+We then ran shorter decks at fast, standalone on the same header and cells,
+each 605 ns: seeded patterns of random reads, writes and idle cycles from the
+first access (27 to 38 reads each, where a word not yet written reads the
+contents set at the start). Each ran on the present circuits and on a copy of
+the timing block whose enable stack has done_n second from the output
+(clk_d, done_n, clk_int, ce), so that the devices below done_n keep their
+nodes at ground when it turns off and ``clk_int`` is not lifted. None of the
+sixteen runs (eight patterns, 896 to 1026 CPU seconds) stopped and every read was right. Between the two circuits the worst
+access time of a pattern moved by -1.9 to +0.8 ps and the CPU time by -2.0% to
++4.2%. That order is not committed, since with no stop to compare it is not
+shown to remove one.
+
 No option or circuit was changed. Gear at ``reltol=1e-4`` finished the
 review's deck but doubles the macro bench's CPU, and the default Newton
 tolerances cost 7%, above the 5% the CI budget leaves, with nothing to show
