@@ -1565,9 +1565,9 @@ contents set at the start). Each ran on the present circuits and on a copy of
 the timing block whose enable stack has done_n second from the output
 (clk_d, done_n, clk_int, ce), so that the devices below done_n keep their
 nodes at ground when it turns off and ``clk_int`` is not lifted. None of the
-sixteen runs (eight patterns, 896 to 1026 CPU seconds) stopped and every read was right. Between the two circuits the worst
-access time of a pattern moved by -1.9 to +0.8 ps and the CPU time by -2.0% to
-+4.2%. That order is not committed, since with no stop to compare it is not
+sixteen runs (eight patterns, 856 to 1026 CPU seconds) stopped and every
+read was right. Between the two circuits the worst access time of a pattern
+moved by -1.9 to +0.8 ps and the CPU time by -2.0% to +4.2%. That order is not committed, since with no stop to compare it is not
 shown to remove one.
 
 No option or circuit was changed. Gear at ``reltol=1e-4`` finished the
