@@ -1763,6 +1763,16 @@ the standby bench at fast, 1.32 V and 105 C reads 1.928 uA against 1.896 uA
 before (``build/h/standby_wl36``), inside the 2 uA stretch row. The
 bitline bench at slow reads 463.2 mV (``build/h/bitline_wl36``).
 
+With the pair balanced, the benches' stand-ins for the columns they leave
+out moved to the balanced column's figures, 1.405 fF of wordline and
+1.14 fF of pch_n a column (16.9 and 26.7 fF in the benches of four columns,
+21.1 fF of wordline in the column's own bench, 22.5 fF for a whole row),
+and the offset bench's bitlines to 23 fF each. The column's own read at the
+three crossings, on commit bbc78e3 with ``signoff sim signoff/core.toml
+core_column`` (run folders ``build/crossings/column_*``): 166.8 mV at
+slow and -40 C, 292.6 mV at fast, 1.08 V and 105 C, and 487.2 mV at fast,
+1.32 V and 105 C, against its 100 mV.
+
 Whole-macro stop at fast: a random pattern over all 64 words
 ------------------------------------------------------------
 
