@@ -151,7 +151,7 @@ write_low_bl_slow_cold).
 ```
 make typ       # the write and read pattern on the whole macro at typical
 make test      # draw the core, the tests, the kit's KLayout LVS, then signoff run on every configuration
-make layout    # draw the core, its PNGs, the kit's KLayout LVS and our rule measurement
+make layout    # draw the core, its PNGs, the kit's KLayout LVS and DRC and our rule measurement
 make extract   # the extracted netlists of the drawn cells, in build/extracted/
 ```
 
@@ -174,12 +174,17 @@ another run's `build/signoff` given as `SIGNOFF_RUN=...`), after short runs
 of the input-stage and bitline waveform benches at their corners.
 
 `make layout` (and `make test`, through `make kit_lvs`) runs the kit's
-KLayout LVS deck on the three drawn cells and fails unless all three match. The deck extracts each ptap1 and ntap1 as a
-device from its rail to the substrate or well behind it and keeps shorted
-dummies, so the three schematics carry their taps, the device bodies on
-those nets and the sense amplifier's two dummies, and `khurep.kit_lvs_netlist`
-writes the deck's netlist from them. signoff's LVS (Magic and netgen)
-matches all three as well.
+KLayout LVS deck on the four drawn cells and fails unless all four match.
+The deck extracts each ptap1 and ntap1 as a device from its rail to the
+substrate or well behind it and keeps shorted dummies, so the schematics
+carry their taps, the device bodies on those nets and the sense amplifier's
+two dummies, and `khurep.kit_lvs_netlist` writes the deck's netlist from
+each schematic and every file that it includes. signoff's LVS (Magic and
+netgen) matches all four as well. `make layout` also runs the kit's DRC on
+the four cells and on the array. The kit's LVS of the array is not run:
+its sixteen columns stand on one substrate while each schematic column
+keeps its substrate net inside it, so the two cannot match, and a flat run
+takes over six minutes (design notes).
 
 The sign-off tool `signoff` must be on PATH, with ngspice 45, Icarus Verilog,
 KLayout and the IHP SG13G2 PDK under `PDK_ROOT`. The project does not
@@ -214,6 +219,18 @@ transistors and one ptap1 and one ntap1. The pictures are written by
 made on commit b118db3 on 2026-12-26, and two runs gave the same bytes. The
 cell and the column carry a prBoundary at their pitch, while signoff's
 area figure for the column is its bounding box, 156.46 um2.
+
+Every bench that holds bitlines simulates drawn columns from their
+extracted netlist: the bitline, model read and write-level benches four,
+the whole-macro, March, standby and model decks sixteen through the array.
+No bench puts a capacitor on a bitline or on wire that a column it holds
+already carries. Where a bench leaves out the other twelve columns of a row,
+capacitors stand for their wordline and pch_n wire at the drawn column's
+figures (1.405 and 1.14 fF a column), with their pass gates as half cells.
+The offset bench keeps two bitline capacitors of 23 fF, cell junctions and
+the drawn wire, since a drawn column would put its 103 devices into every
+step of its bisections (180 runs of twelve steps in CI). `python3 -m khurep.column_caps build/extracted/column.spice`
+prints the drawn wire against the estimates of the schematic array.
 
 The sense amplifier's input pair is four fingers drawn ABBA between two
 dummies. The replica column holds two active cells on RBL and one dummy
