@@ -1871,3 +1871,27 @@ review's deck but doubles the macro bench's CPU, and the default Newton
 tolerances cost 7%, above the 5% the CI budget leaves, with nothing to show
 that they remove the stop. The macro deck keeps its options until a deck
 that stops is found and a change is shown on it.
+
+Run time with the drawn array
+-----------------------------
+
+The whole CI run of commit d751d81 (``.ci/run`` on a clean clone beside a
+copy of ../shared, empty HOME, 8 cores, nothing else running, timed by
+``scripts/run_times.py``) passed, with SIGNOFF PASS for both
+configurations, but took 36.7 minutes and 223.6 CPU minutes, against 35
+and 200, where the run of commit 031bfbb took 31.3 and 190.4. Every group
+of runs took longer: the five macro runs 105.6 CPU minutes against 91.4,
+the four March runs 59.5 against 49.9, the bitline runs 20.9 against 16.2,
+and the controller's flow, whose inputs did not change, 3.31 against 2.9.
+
+The drawn columns do not explain it. The first 120 ns of the fast macro
+deck of each run, taken from the two run folders and run side by side
+with standalone ngspice and ``rusage`` afterwards, took 197.0 s on the deck
+of 031bfbb (2066 time points) and 192.1 s on the deck of d751d81 (2003).
+Moving every coupling capacitor of the extracted column to ground on the
+same window changed the analysis time from 186.8 to 191.2 s with the same
+2003 points, so the column's 283 couplings between signal nets cost no
+measurable time either; 92% of the time is device evaluation. The wider
+wordline drivers add no devices. We read the rise as the machine running
+the same decks slower in this run. No cut was made, and the CI run was not
+repeated, so the budget stands in the pending list as missed in this run.
