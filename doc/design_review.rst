@@ -323,7 +323,13 @@ checked against those files.
        wordline pieces, tie row, precharge and pass pairs. The array places
        sixteen of them, and every bench that holds bitlines instantiates
        columns, four in the bitline and model read benches.
-     - COVERAGE_21
+     - bitline and model at the five corners on four extracted columns, and
+       the macro, March, standby and clock-high decks on sixteen through
+       the array, in the CI run of commit d751d81; no bench puts a
+       capacitor on a bitline except the offset bench, whose 23 fF stand
+       for junctions and the drawn wire (README, drawn core); the README's
+       per-bench CPU table of that run, where the bitline runs took 20.9
+       CPU minutes. Exists.
    * - The kit's KLayout LVS would fail on the array. The kit's deck
        extracts every tie as a device with the bodies on the nets behind
        it, while the schematic cell tied its bodies to vdd and vss and the
@@ -335,7 +341,12 @@ checked against those files.
        precharge and pass pairs take their bodies as ports on the nets
        behind the ties. The netlist for the kit's LVS is written from every
        file that the column includes.
-     - COVERAGE_22
+     - the kit's LVS of the column in ``make test`` (``make kit_lvs``), its
+       netlist written from the column and the cell, precharge and
+       column-mux files it includes, and signoff's LVS of the column in
+       core.toml, both in the CI run of commit d751d81. The kit's LVS of
+       the placed array is not run: its columns share one substrate, which
+       the schematic's columns keep inside them (design notes). Exists.
    * - Precharge and mux slices fail latch-up alone. signoff checks each
        listed cell alone, 60 um from anything else, with LU.a and LU.b. A
        precharge slice of three p devices has no well tie and a mux slice
@@ -344,4 +355,8 @@ checked against those files.
      - medium
      - The precharge and the pass pairs are drawn inside the column, under
        the same tie row as its cells, and are no leaves of their own.
-     - COVERAGE_23
+     - signoff's DRC of the column alone in core.toml, with the kit's LU.a
+       and LU.b, in the CI run of commit d751d81; the kit's DRC of the
+       column and the array in ``make layout``; our own LU.b measurement,
+       19.61 um on the column and 19.58 um on the array against 20 um.
+       Exists.

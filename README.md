@@ -373,51 +373,54 @@ worst setup slack 0.467 ns (slow; 0.733 ns at fast), worst hold slack
 
 ## Run times
 
-The whole CI run of 2026-12-25 on commit 031bfbb, `.ci/run` on a clean
+The whole CI run of 2026-12-26 on commit d751d81, `.ci/run` on a clean
 clone beside a copy of ../shared with an empty HOME, on this machine's 8
-cores with nothing else running, took 31.3 minutes of wall time and 190.4
+cores with nothing else running, took 36.7 minutes of wall time and 223.6
 CPU minutes (user and system time of the whole process tree), exit 0, with
 SIGNOFF PASS for both configurations. The aim is 35 minutes on 8 cores and
-200 CPU minutes, so that a machine with 2 cores, which CI also gives 120
-minutes, needs about 95 minutes for the same work. That was not run on 2
-cores. The CI run of commit 673af6a, with the long-channel cell, took 27.6
-minutes and 170.4 CPU minutes; the March decks' move to Gear (about 13 CPU
-minutes more) and the macro runs (about 8 more) make most of the
-difference.
+200 CPU minutes, so both are missed in this run, and the miss stands in
+`signoff/pending`. The run of commit 031bfbb, on the schematic array, took
+31.3 minutes and 190.4 CPU minutes; the same first 120 ns of the fast macro
+deck of both runs, run side by side afterwards, took 197 s on the old deck
+and 192 s on the new one, so the drawn columns did not add the time
+(design notes, run time with the drawn array). A machine with 2 cores,
+which CI also gives 120 minutes, would need about 112 minutes for this
+run's CPU time. That was not run on 2 cores.
 
 `python3 scripts/run_times.py run --root CLONE --out FILE -- bash CLONE/.ci/run`
 timed that run and read /proc every 0.25 s, summing the CPU time of each
 process by the run folder it worked in (`scripts/run_times.py table`).
-188.2 of the 190.4 minutes were placed that way. A process shorter than a
+221.2 of the 223.6 minutes were placed that way. A process shorter than a
 quarter second is missed and every process loses its last reading, so the
-benches of many short runs (snm, sa_offset) read low.
+benches of many short runs (snm, sa_offset, core_column) read low.
 
 | Bench | typ | slow | fast | sf | fs | Runs | CPU min |
 |---|---|---|---|---|---|---|---|
-| macro | 19.01 | 17.66 | 19.32 | 17.67 | 17.73 | 5 | 91.4 |
-| march_row_late | 13.67 | 12.00 at 0.95 V, -40 C | | | | 2 | 25.7 |
-| march_row | 12.50 | 11.69 at 0.95 V, -40 C | | | | 2 | 24.2 |
-| bitline, 21 runs a corner | 3.15 | 3.15 | 3.81 | 3.16 | 2.91 | 105 | 16.2 |
-| model | 1.74 | 1.71 | 1.77 | 1.70 | 1.47 | 5 | 8.4 |
-| sa_offset, 30 runs a corner | 1.14 | 1.17 | 1.30 | 1.54 | 1.23 | 150 | 6.4 |
-| bist_flow, no corner | | | | | | 1 | 2.9 |
-| clock_high | | | | | 2.34 | 1 | 2.3 |
-| standby, at 1.32 V and 105 C | | | 1.83 | | | 1 | 1.8 |
-| snm, 30 runs a corner at 1.08 V | 0.21 | 0.21 | 0.25 | 0.21 | 0.22 | 150 | 1.1 |
-| write_level, sf and slow at -40 C | | 0.48 | | 0.45 | | 2 | 0.9 |
-| decode | 0.81 | | | | | 1 | 0.8 |
-| tm_screen | 0.18 | 0.15 | 0.20 | 0.13 | 0.12 | 5 | 0.8 |
+| macro | 21.53 | 20.15 | 22.16 | 21.82 | 19.94 | 5 | 105.6 |
+| march_row_late | 15.92 | 14.38 at 0.95 V, -40 C | | | | 2 | 30.3 |
+| march_row | 15.26 | 13.95 at 0.95 V, -40 C | | | | 2 | 29.2 |
+| bitline, 21 runs a corner | 3.66 | 3.79 | 4.46 | 4.93 | 4.06 | 105 | 20.9 |
+| model | 1.83 | 1.78 | 1.92 | 2.05 | 1.70 | 5 | 9.3 |
+| sa_offset, 30 runs a corner | 1.22 | 1.28 | 1.33 | 1.35 | 1.23 | 150 | 6.4 |
+| bist_flow, no corner | | | | | | 1 | 3.3 |
+| clock_high | | | | | 2.79 | 1 | 2.8 |
+| standby, at 1.32 V and 105 C | | | 2.35 | | | 1 | 2.4 |
+| snm, 30 runs a corner at 1.08 V | 0.30 | 0.27 | 0.32 | 0.32 | 0.28 | 150 | 1.5 |
+| write_level, sf and slow at -40 C | | 0.51 | | 0.50 | | 2 | 1.0 |
+| decode | 0.86 | | | | | 1 | 0.9 |
+| tm_screen | 0.14 | 0.24 | 0.16 | 0.14 | 0.15 | 5 | 0.8 |
 | bist_rtl, no corner | | | | | | 1 | 0.01 |
-| planted faults of khurep.toml | | | | | | 3 | 1.4 |
-| core.toml: core_sa_offset, 30 runs | 1.06 | | | | | 30 | 1.1 |
-| core.toml: core_replica | 0.11 | 0.12 | 0.13 | 0.12 | 0.11 | 5 | 0.6 |
-| core.toml: core_sae_delay, DRC, LVS, extraction and the planted fault | | | | | | | 0.3 |
-| build, tests and the kit's LVS, outside build/signoff | | | | | | | 2.0 |
-| not placed by the sampler | | | | | | | 2.2 |
+| planted faults of khurep.toml | | | | | | 3 | 1.7 |
+| core.toml: core_sa_offset, 30 runs | 1.28 | | | | | 30 | 1.3 |
+| core.toml: core_replica | 0.15 | 0.13 | 0.18 | 0.14 | 0.14 | 5 | 0.7 |
+| core.toml: core_column | 0.03 | 0.04 | 0.04 | 0.02 | 0.02 | 5 | 0.2 |
+| core.toml: core_sae_delay, DRC, LVS, extraction and the planted faults | | | | | | | 0.3 |
+| build, tests and the kit's LVS, outside build/signoff | | | | | | | 2.6 |
+| not placed by the sampler | | | | | | | 2.4 |
 
 signoff starts the runs in the order of their rows, the locked ones first,
 so the five macro runs start at once and the four March runs among the
-last. In that run the spec check of khurep.toml took 29.9 minutes, and the
+last. In that run the spec check of khurep.toml took 34.7 minutes, and the
 March runs with their 200 ps bridges ended last.
 
 The macro bench runs trapezoidal at `reltol=3e-4` with its 200 ps cap,
@@ -448,7 +451,15 @@ with only documents changed, 2026-12-25, run folders under
 | tm_return_ratio | 1.0000 | 0.99997 | 1.0008 |
 
 At the crossings the snm bench runs at the crossing's own supply (1.32 V at
-the last one), not at the 1.08 V of the SNM rows.
+the last one), not at the 1.08 V of the SNM rows. These crossings were run
+on the schematic array and not again on the drawn columns.
+
+The drawn column's own read (core.toml's core_column, the read pair's
+differential 300 ps after the wordline crosses half the supply, at least
+100 mV) at the three crossings, `signoff sim signoff/core.toml core_column`
+on commit bbc78e3 (2026-12-26, run folders `build/crossings/column_*`,
+which `make crossings` now writes too): 166.8 mV at ss, 1.08 V, -40 C,
+292.6 mV at ff, 1.08 V, 105 C, and 487.2 mV at ff, 1.32 V, 105 C.
 
 The one-row March on the short-channel cell ran in CI at typ and at slow,
 0.95 V and -40 C, both decks, and march_row once at sf on the widened
