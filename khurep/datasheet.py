@@ -656,11 +656,11 @@ def array_text(core_dir, layout_dir, core_run, bench_run):
          f"{column_caps.COLUMNS * column_width * column_height:.0f}"),
     ]
     wire = [
-        ("Bitline bl, one column", number(caps["bl_wire_fF"], 3), number(column_caps.BITLINE_ESTIMATE, 3)),
-        ("Bitline blb, one column", number(caps["blb_wire_fF"], 3), number(column_caps.BITLINE_ESTIMATE, 3)),
-        ("Wordline, one column's piece", number(caps["wl_segment_max_fF"], 3),
-         number(column_caps.ROW_WORDLINE_ESTIMATE / column_caps.COLUMNS, 3)),
-        ("Wordline, a row of sixteen columns", number(caps["wl_row_wire_fF"], 3),
+        ("Bitline bl, one column", number(caps["bl_wire_fF"], 4), number(column_caps.BITLINE_ESTIMATE, 3)),
+        ("Bitline blb, one column", number(caps["blb_wire_fF"], 4), number(column_caps.BITLINE_ESTIMATE, 3)),
+        ("Wordline, one column's piece", number(caps["wl_segment_max_fF"], 4),
+         number(column_caps.ROW_WORDLINE_ESTIMATE / column_caps.COLUMNS, 4)),
+        ("Wordline, a row of sixteen columns", number(caps["wl_row_wire_fF"], 4),
          number(column_caps.ROW_WORDLINE_ESTIMATE, 3)),
     ]
     return "\n".join([
