@@ -1895,3 +1895,32 @@ measurable time either; 92% of the time is device evaluation. The wider
 wordline drivers add no devices. We read the rise as the machine running
 the same decks slower in this run. No cut was made, and the CI run was not
 repeated, so the budget stands in the pending list as missed in this run.
+
+Figures on the drawn array
+--------------------------
+
+The CI run of commit d751d81 simulates every bench that holds bitlines on
+extracted columns. Against the CI run of commit 031bfbb, on the schematic
+array with 8 fF of bitline and 13 fF of wordline estimated:
+
+===========================================  =============  =============
+Figure                                       031bfbb        d751d81
+===========================================  =============  =============
+Bitline differential, worst over mismatch    486.6 mV       427.7 mV
+Bitline differential, typ slow fast sf fs    594 512 688    536 463 621
+                                             522 514 mV     475 463 mV
+Tracking ratio                               1.34           1.34
+TM steps, smallest and largest               76.3, 201.1    76.7, 200.6
+Access time at slow                          2.923 ns       2.936 ns
+Supply current at typ                        149.5 uA       160.4 uA
+Model error, worst corner                    1.66% (sf)     1.67% (fs)
+Standby at fast, 1.32 V, 105 C               1.899 uA       1.928 uA
+===========================================  =============  =============
+
+The heavier bitline takes 50 to 70 mV off the differential at the enable,
+which stays more than four times the 90 mV limit. The replica wordline and
+the rows carry the same drawn wire, and the replica's own bitline wire is
+its drawn Metal4, so the TM steps and the tracking ratio hold to within a
+few picoseconds and a hundredth. No row moved near its limit, so the
+replica's segments were left as they are. The supply current rises by
+7% with the charge of the heavier bitlines and wordlines.
