@@ -267,7 +267,7 @@ the access time moved with it (2.867 ns then, 2.936 ns in the CI run).
 
 Our own measurement of two kit rules on the drawn cells (`python3 -m
 khurep.layout_rules`, run by `make layout` and `make datasheet`; these
-figures from `make datasheet` of 2026-12-25 22:39 UTC on commit 031bfbb,
+figures from `make datasheet` of 2026-12-26 02:56 UTC on commit acea995,
 whose uncommitted changes then touched no layout); the kit's DRC in
 core.toml stays the verdict.
 
@@ -276,6 +276,8 @@ core.toml stays the verdict.
 | sense_amp | 6.73 um | 1.03 um |
 | sae_driver | 7.96 um | no neighbour within 2 um |
 | replica_column | 4.80 um | 0.26 um |
+| column | 19.61 um | no line that wide |
+| array of sixteen columns | 19.58 um | no line that wide |
 
 No Metal1 line is wider than 0.3 um with a neighbour within 2 um, and no
 line on Metal3 to TopMetal2 is wide enough for its rule.
