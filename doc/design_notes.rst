@@ -1924,3 +1924,36 @@ its drawn Metal4, so the TM steps and the tracking ratio hold to within a
 few picoseconds and a hundredth. No row moved near its limit, so the
 replica's segments were left as they are. The supply current rises by
 7% with the charge of the heavier bitlines and wordlines.
+
+Whole-macro stop reproduced on the drawn array
+----------------------------------------------
+
+After the CI run, the seeded random pattern (``benches/macro_random.sp``,
+seed 15, the macro bench's options) ran once more at the five corners on
+the drawn array (``signoff sim -j 5 ... macro_random``, commit d920908,
+run folder ``build/h/random_drawn``, 2026-12-26). It stopped twice with
+"timestep too small":
+
+- fs, at 666.867 ns, trouble with node ``xdut.xff_ce.clkb``. That is 1.87 ns
+  after the CLK rise of cycle 66, the first read after the 64 writes, when
+  the enable fires.
+- fast, at 836.006 ns, trouble with node ``clk``, 1.0 ns after the CLK rise
+  of cycle 83, in a read.
+
+slow finished with no read error and an access time of 2.934 ns. The same
+deck had finished at every corner on the schematic array (commit 10060bf),
+so the drawn columns moved the steps enough to meet the stop. Both stops
+fall where the earlier ones fell, at the enable in a read.
+
+The fs deck, run standalone with ``rusage`` to 672 ns outside the project
+tree (not kept), repeats the stop at the same time and node with
+the macro bench's options, so the stop is deterministic. With ngspice's
+trapezoidal damping ``xmu=0.4`` added, the same window ran through with no
+stop in 923 s against 929 s for the stopped run, and with the default
+``abstol`` and ``vntol`` it ran through in 949 s. This points at the
+trapezoidal ringing on the flip-flops' keeper and clock nodes that the
+earlier entry measured. Neither option was adopted: the access time under
+damping has not been compared with Gear at ``reltol=1e-4``, the random
+pattern has not been run with it at the five corners, and no CI run was
+left for it. The macro deck keeps its options, and the stop stays in the
+pending list.
