@@ -1940,7 +1940,8 @@ run folder ``build/h/random_drawn``, 2026-12-26). It stopped twice with
 - fast, at 836.006 ns, trouble with node ``clk``, 1.0 ns after the CLK rise
   of cycle 83, in a read.
 
-slow finished with no read error and an access time of 2.934 ns. The same
+typ, slow and sf finished with no read error, with access times of
+1.810, 2.934 and 2.287 ns. The same
 deck had finished at every corner on the schematic array (commit 10060bf),
 so the drawn columns moved the steps enough to meet the stop. Both stops
 fall where the earlier ones fell, at the enable in a read.
@@ -1950,7 +1951,8 @@ tree (not kept), repeats the stop at the same time and node with
 the macro bench's options, so the stop is deterministic. With ngspice's
 trapezoidal damping ``xmu=0.4`` added, the same window ran through with no
 stop in 923 s against 929 s for the stopped run, and with the default
-``abstol`` and ``vntol`` it ran through in 949 s. This points at the
+``abstol`` and ``vntol`` it ran through in 949 s, and with Gear at
+``reltol=3e-4`` in 1227 s. This points at the
 trapezoidal ringing on the flip-flops' keeper and clock nodes that the
 earlier entry measured. Neither option was adopted: the access time under
 damping has not been compared with Gear at ``reltol=1e-4``, the random
