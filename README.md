@@ -172,7 +172,8 @@ driver and column mux and prints the low bitline's level and the write
 errors. `make screen_reach` finds, at each corner, the weakest read current
 that still fails a read at TM=11 (outside CI, for the datasheet). `make macro_random` runs the whole macro
 through a seeded random pattern over all 64 words at the five corners, with the
-macro bench's options (outside CI). `make crossings` runs the bitline, TM, offset and SNM benches at the crossings
+macro bench's options (outside CI); on the drawn array it stops with "timestep too
+small" at fast and fs, which stands in `signoff/pending`. `make crossings` runs the bitline, TM, offset and SNM benches at the crossings
 that CI leaves out. `make bist` runs the full March C- on the model with
 every injected fault and the reset test, and `make bist CORNER=slow` adds
 the one-row March on transistors at that corner. `make datasheet` writes
