@@ -1,10 +1,10 @@
 import argparse
-import re
 import sys
+
+from khurep import kit_lvs_netlist
 
 ROWS = 16
 COLUMNS = 16
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # ESTIMATES
 # What the schematic array carried before the column was drawn, in fF.
@@ -17,10 +17,10 @@ class CapsError(Exception):
 
 
 def farads(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)f?", text.lower())
-    if not match:
-        raise CapsError("cannot read the capacitance %r" % text)
-    value = float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        value = kit_lvs_netlist.value(text)
+    except kit_lvs_netlist.NetlistError:
+        raise CapsError("cannot read the capacitance %r" % text) from None
     if value < 0:
         raise CapsError("negative capacitance %r" % text)
     return value

@@ -6,7 +6,7 @@ import sys
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TAP_MODELS = ("ptap1", "ntap1")
 INCLUDE = re.compile(r"^\.include\b\s*(.*)$", re.I)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class NetlistError(Exception):
@@ -14,7 +14,7 @@ class NetlistError(Exception):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", text.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkg]?)", text.lower())
     if not match:
         raise NetlistError("cannot read the value %r" % text)
     return float(match.group(1)) * SCALE[match.group(2)]
