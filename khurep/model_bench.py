@@ -166,6 +166,7 @@ endmodule
 
 
 def run_model(folder, figures, read_cycle):
+    """The pattern on the model with the given figure file, or on its built-in figures where it is None."""
     bench = folder / "model_tb.sv"
     bench.write_text(testbench(read_cycle))
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "model_tb.vvp", str(ROOT / MODEL), bench.name],
@@ -173,10 +174,13 @@ def run_model(folder, figures, read_cycle):
     (folder / "model_tb.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"iverilog failed on the model: {(compiled.stdout + compiled.stderr).strip()[:300]}")
-    run = subprocess.run(["vvp", "-n", "model_tb.vvp", f"+model_parameters={figures.name}"],
-                         cwd=folder, capture_output=True, text=True, check=False)
+    command = ["vvp", "-n", "model_tb.vvp"]
+    if figures is not None:
+        command.append(f"+model_parameters={figures.resolve()}")
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, check=False)
     output = run.stdout + run.stderr
-    (folder / "model_tb.log").write_text(output)
+    log = "model_tb.log" if figures is not None else "model_tb_defaults.log"
+    (folder / log).write_text(output)
     if run.returncode != 0 or ICARUS_ERROR.search(output):
         raise BenchError(f"the model's run failed: {output.strip()[:300]}")
     values = {}
@@ -244,8 +248,17 @@ def bench(folder, header, netlist, vdd):
     model_ns = values["model_access_ns"]
     error_pct = abs(model_ns - transistor_ns) / transistor_ns * 100
 
+    # The built-in figures are the typical corner's, which a user gets without a figure file.
+    defaults = run_model(folder, None, read_cycle)
+    if "model_access_ns" not in defaults:
+        raise BenchError(f"the read of cycle {read_cycle} moved no output of the model on its built-in figures")
+    default_ns = defaults["model_access_ns"]
+    default_error_pct = abs(default_ns - transistor_ns) / transistor_ns * 100
+
     print(f"access_error_pct = {error_pct:.3f}")
+    print(f"default_access_error_pct = {default_error_pct:.3f}")
     print(f"model_access_ns = {model_ns:.4f}")
+    print(f"default_access_ns = {default_ns:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
     print(f"read_cycle = {read_cycle}")
     print(f"model_errors = {values['model_errors']:.0f}")
