@@ -1959,3 +1959,22 @@ damping has not been compared with Gear at ``reltol=1e-4``, the random
 pattern has not been run with it at the five corners, and no CI run was
 left for it. The macro deck keeps its options, and the stop stays in the
 pending list.
+
+Model's built-in figures out of date
+------------------------------------
+
+The model's parameter defaults were the typical figures of the model bench
+of 2026-12-24, before the short-channel cell and the drawn array. The bench
+always passes its fresh figure file, so nothing compared the defaults with
+the transistors, while a user who instantiates the model alone gets them.
+The bench now also runs the pattern on the built-in figures, and the row
+``model_defaults`` holds them to 10% at typical. On the old defaults
+(decode 821.3 ps, replica at TM=00 768.1 ps, offset -10.72 mV) that read
+gave 2.064 ns against 1.812 ns on the transistors, 13.907% (``signoff sim
+signoff/khurep.toml model --corner typ``, commit d66b83b). The replica
+default alone was about 270 ps longer than the present 497.2 ps.
+
+The defaults are now the figure file of that run, and the bench run again
+on the new defaults gave 1.790 ns, 1.214%, equal to the model with the
+figure file.
+

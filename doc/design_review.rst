@@ -360,3 +360,8 @@ checked against those files.
        column and the array in ``make layout``; our own LU.b measurement,
        19.61 um on the column and 19.58 um on the array against 20 um.
        Exists.
+   * - The model's built-in figures predate the short-channel cell, so the
+       model run with no figure file is 13.9% slow at typical.
+     - medium
+     - Built-in figures from the model bench at typical.
+     - row ``model_defaults``. Exists.

@@ -4,19 +4,19 @@
 module khurep_model #(
     parameter string PARAMETERS_FILE = "",      // figure file, overridden by +model_parameters=FILE
 
-    // Typical corner (tt, 1.20 V, 25 C) from the model bench's block decks on the extracted
-    // core: signoff sim signoff/khurep.toml model --corner typ, 2026-12-24
-    parameter real DECODE_PS = 821.3,           // CLK pin to the selected wordline
-    parameter real REPLICA_TM0_PS = 768.1,      // replica wordline to RBL trip
-    parameter real REPLICA_TM1_PS = 649.8,
-    parameter real REPLICA_TM2_PS = 537.4,
-    parameter real REPLICA_TM3_PS = 425.5,
-    parameter real SAE_DRIVER_PS = 177.3,       // RBL trip to SAE
-    parameter real SENSE_PS = 136.5,            // SAE to the amplifier output
-    parameter real OUTPUT_RISE_PS = 160.3,      // amplifier output to Q, read of 1
-    parameter real OUTPUT_FALL_PS = 156.1,      // amplifier output to Q, read of 0
-    parameter real BITLINE_SLOPE_MV_PER_PS = 0.2402,
-    parameter real SENSE_OFFSET_MV = -10.72     // flip point of rd - rdb
+    // Typical corner (tt, 1.20 V, 25 C), the figure file of the model bench on the extracted
+    // core: signoff sim signoff/khurep.toml model --corner typ, commit d66b83b
+    parameter real DECODE_PS = 836.251,         // CLK pin to the selected wordline
+    parameter real REPLICA_TM0_PS = 497.229,    // replica wordline to RBL trip
+    parameter real REPLICA_TM1_PS = 390.516,
+    parameter real REPLICA_TM2_PS = 277.571,
+    parameter real REPLICA_TM3_PS = 170.408,
+    parameter real SAE_DRIVER_PS = 168.214,     // RBL trip to SAE
+    parameter real SENSE_PS = 130.372,          // SAE to the amplifier output
+    parameter real OUTPUT_RISE_PS = 157.513,    // amplifier output to Q, read of 1
+    parameter real OUTPUT_FALL_PS = 149.332,    // amplifier output to Q, read of 0
+    parameter real BITLINE_SLOPE_MV_PER_PS = 0.816443,
+    parameter real SENSE_OFFSET_MV = -0.292969  // flip point of rd - rdb
 ) (
     input  logic       CLK,
     input  logic       CE,

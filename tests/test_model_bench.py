@@ -36,6 +36,14 @@ def test_known_access(tmp_path):
     assert values["model_errors"] == 0
 
 
+def test_built_in_figures_without_a_file(tmp_path):
+    # 836.251 decode + 497.229 replica + 168.214 driver + 130.372 sense + 157.513 rise
+    values = model_bench.run_model(tmp_path, None, BOTH_EDGES)
+    assert values["model_access_ns"] == pytest.approx(1.7896, abs=0.001)
+    assert values["model_errors"] == 0
+    assert (tmp_path / "model_tb_defaults.log").is_file()
+
+
 def test_later_edge_in_both_orders(tmp_path):
     values = model_bench.run_model(tmp_path, figures(tmp_path, output_rise_ps=150, output_fall_ps=300),
                                    BOTH_EDGES)

@@ -311,6 +311,15 @@ with the array and the output latches set by `.ic`, and the same pattern
 on the model in Icarus, and prints `access_error_pct`. Nothing is taken
 from another bench's run.
 
+Without a figure file (no `PARAMETERS_FILE` and no `+model_parameters=`)
+the model runs on its built-in figures, which are the typical figure file
+of the model bench on commit d66b83b (`signoff sim signoff/khurep.toml
+model --corner typ`). The bench runs the same pattern on them too and
+prints `default_access_error_pct` against the same transistor read, which
+the project row `model_defaults` holds to 10% at typical. On the run of
+that commit it gave 1.214%, the same as with the figure file. At the other
+corners a figure file of their own is needed.
+
 Model against transistors, from the model bench of the CI run named under
 Results, extracted core (each corner's `command.log`):
 
