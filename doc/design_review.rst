@@ -365,3 +365,9 @@ checked against those files.
      - medium
      - Built-in figures from the model bench at typical.
      - row ``model_defaults``. Exists.
+   * - The datasheet gave D0's hold to TM[1:0], which skip the mux, a
+       TM=11 differential from before the drawn array, and a bitline-referred
+       offset without its conditions.
+     - low
+     - Statements narrowed.
+     - none, documents only.

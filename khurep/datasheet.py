@@ -534,9 +534,12 @@ def write(args):
     add(markdown_table(["Corner"] + list(CORNERS), [["Clock to Q, extracted (ns)"] + [number(value) for value in access],
                                                     ["Clock to Q, model (ns)"] + [number(value) for value in model]]))
     add("")
-    add("Setup and hold were simulated on D0 alone. The address, CE, WE and TM pins pass the same mux "
+    add("Setup and hold were simulated on D0 alone. The address, CE, WE and D pins pass the same mux "
         "and flip-flop and differ only in the load on the flip-flop's output, which was not simulated "
-        "for them. Cycles shorter than 10 ns were not simulated either.")
+        "for them. TM[1:0] enter their flip-flops without the mux, whose delay is what keeps D0's hold "
+        "short against the buffered internal clock, so they need a longer hold than D0, and a TM change "
+        "held only for D0's hold time is taken at the wrong edge at slow and at fast. Cycles shorter than "
+        "10 ns were not simulated either.")
     add("")
 
     add("## Supply")
@@ -574,9 +577,12 @@ def write(args):
     add(markdown_table(["Cell"] + list(CORNERS), [["Short channel, this macro (%)"] + SCREEN_REACH["short"],
                                                   ["Long channel, before (%)"] + SCREEN_REACH["long"]]))
     add("")
-    add("The short cell reads about six times the current of the long one, so at TM=11 the read pair still "
-        "carries 353 to 435 mV. The screen then fails only cells below about a fifth of nominal current, "
-        "which finds defective cells but not cells weakened by mismatch.")
+    add("The range and the reach table were measured on commit c68c789, before the array was drawn. The "
+        "short cell reads about six times the current of the long one, so at TM=11 the read pair still "
+        "carried 353 to 435 mV on that commit, and the screen failed only cells below about a fifth of "
+        "nominal current, which finds defective cells but not cells weakened by mismatch. The drawn "
+        "array's bitlines carry more wire and leave less than 353 mV at TM=11 at every corner. The reach "
+        "was not measured again on the drawn array.")
     add("")
 
     add("## Rows of the specification")
@@ -587,6 +593,11 @@ def write(args):
         "the real-number model and schematic otherwise.")
     add("")
     add(markdown_table(["Row", "Limit", "Worst", "Unit", "Where", "Source", "Status"], rows))
+    add("")
+    add("The offset figures, here and in the core.toml table below, are the bitline differential at the "
+        "flip point, set on two floating 23 fF bitlines behind the open column mux with the read pair about "
+        "100 mV under VDD, and the amplifier's own input offset, from ideal sources on its inputs, is "
+        "larger.")
     add("")
     goals = goal_rows(khurep, config)
     if goals:

@@ -237,8 +237,13 @@ capacitors stand for their wordline and pch_n wire at the drawn column's
 figures (1.405 and 1.14 fF a column), with their pass gates as half cells.
 The offset bench keeps two bitline capacitors of 23 fF, cell junctions and
 the drawn wire, since a drawn column would put its 103 devices into every
-step of its bisections (180 runs of twelve steps in CI). `python3 -m khurep.column_caps build/extracted/column.spice`
-prints the drawn wire against the estimates of the schematic array.
+step of its bisections (180 runs of twelve steps in CI). Its offset
+figures, in the results and in core.toml's rows, are the bitline
+differential at the flip point, set on two floating 23 fF bitlines behind
+the open column mux with the read pair about 100 mV under VDD. The
+amplifier's own input offset, from ideal sources on its inputs, is larger.
+`python3 -m khurep.column_caps build/extracted/column.spice` prints the
+drawn wire against the estimates of the schematic array.
 
 The sense amplifier's input pair is four fingers drawn ABBA between two
 dummies. The replica column holds two active cells on RBL and one dummy
