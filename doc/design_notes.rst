@@ -1978,3 +1978,20 @@ The defaults are now the figure file of that run, and the bench run again
 on the new defaults gave 1.790 ns, 1.214%, equal to the model with the
 figure file.
 
+
+Run time of the model-defaults change
+-------------------------------------
+
+The whole CI run of commit 4ae3f84 (clean clone, empty HOME, 8 cores,
+nothing else running, ``scripts/run_times.py``) passed with SIGNOFF PASS
+for both configurations and every figure equal to the run of d751d81, but
+took 54.9 minutes and 352.1 CPU minutes, against 36.7 and 223.6. The
+change added one Icarus run of about a second to the model bench and no
+device to any deck. Every bench took longer, the controller's flow 7.6 CPU
+minutes against 3.3 with unchanged inputs. The first 120 ns of the fast
+macro deck of this run, alone afterwards on an idle machine, took 237.5 s
+of analysis time against 192.1 s for the same deck before, so the machine
+ran the same work about a quarter slower even alone, and more under the
+load of eight runs. No cut was made. On 2 cores this run's CPU time would
+need about 176 minutes, past CI's 120, so the budget stays in the pending
+list as the largest risk to a landing.

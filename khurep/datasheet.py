@@ -353,7 +353,7 @@ def run_name(report_path, report, root):
         return f"the run of {when} on a working tree that equals no commit"
     if len(matches) == 1:
         return f"the run of {when} on commit {matches[0][:7]}"
-    return f"the run of {when} on commit {matches[0][:7]}, whose inputs are unchanged since commit {matches[-1][:7]}"
+    return f"the run of {when} on commit {matches[0][:7]}, whose decks, circuits and planted faults are unchanged since commit {matches[-1][:7]}"
 
 
 def bench_run_name(root, output):

@@ -300,7 +300,7 @@ def test_run_name_newest_commit_and_since(tmp_path):
     _commit(root, "new deck\n", "third")
     report_path, report = _report(tmp_path, "new deck\n")
     name = datasheet.run_name(report_path, report, root)
-    assert f"on commit {_short(root, 'HEAD')}, whose inputs are unchanged since commit {_short(root, 'HEAD~1')}" in name
+    assert f"on commit {_short(root, 'HEAD')}, whose decks, circuits and planted faults are unchanged since commit {_short(root, 'HEAD~1')}" in name
     report_path, report = _report(tmp_path, "old deck\n")
     name = datasheet.run_name(report_path, report, root)
     assert name.endswith(f"on commit {_short(root, 'HEAD~2')}")
