@@ -165,8 +165,7 @@ endmodule
 """
 
 
-def run_model(folder, figures, read_cycle):
-    """The pattern on the model with the given figure file, or on its built-in figures where it is None."""
+def compile_model(folder, read_cycle):
     bench = folder / "model_tb.sv"
     bench.write_text(testbench(read_cycle))
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "model_tb.vvp", str(ROOT / MODEL), bench.name],
@@ -174,6 +173,15 @@ def run_model(folder, figures, read_cycle):
     (folder / "model_tb.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"iverilog failed on the model: {(compiled.stdout + compiled.stderr).strip()[:300]}")
+
+
+def run_model(folder, figures, read_cycle):
+    compile_model(folder, read_cycle)
+    return simulate_model(folder, figures)
+
+
+def simulate_model(folder, figures):
+    """The compiled pattern on the model with the given figure file, or on its built-in figures where it is None."""
     command = ["vvp", "-n", "model_tb.vvp"]
     if figures is not None:
         command.append(f"+model_parameters={figures.resolve()}")
@@ -249,7 +257,7 @@ def bench(folder, header, netlist, vdd):
     error_pct = abs(model_ns - transistor_ns) / transistor_ns * 100
 
     # The built-in figures are the typical corner's, which a user gets without a figure file.
-    defaults = run_model(folder, None, read_cycle)
+    defaults = simulate_model(folder, None)
     if "model_access_ns" not in defaults:
         raise BenchError(f"the read of cycle {read_cycle} moved no output of the model on its built-in figures")
     default_ns = defaults["model_access_ns"]

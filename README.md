@@ -407,7 +407,7 @@ controller's flow, whose inputs did not change, 7.6 CPU minutes against
 3.3, and the five macro runs 162.8 against 105.6. The first 120 ns of the
 fast macro deck of this run, run alone afterwards with nothing else
 running, took 237.5 s of analysis time against 192.1 s for the same deck
-in the run of d751d81 (design notes, run time with the drawn array). We
+in the run of d751d81 (design notes, run time of the model-defaults change). We
 read this as the machine running the same work slower, not as a change of
 the design.
 
